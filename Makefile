@@ -1,0 +1,46 @@
+PYTHON ?= python3
+CORNER ?= tt
+VIN ?= 0.731
+CORNERS := tt ss_m20 ss_85 ff_85
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+COSIM := build/rtl/illstair_cosim.vvp
+
+.PHONY: all rtl sim convert trim test pytest signoff check-corner clean
+
+all: rtl
+
+rtl: $(COSIM)
+
+$(COSIM): rtl/illstair_ctrl.sv benches/illstair_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ benches/illstair_cosim.sv rtl/illstair_ctrl.sv
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "error: CORNER=$(CORNER) is not one of: $(CORNERS)" >&2; exit 2;; esac
+
+# the pixel model's dark sample and one signal, converted at one corner
+sim: rtl check-corner
+	$(PYTHON) benches/conversion.py --corner $(CORNER) --dark --dir build/runs/sim_$(CORNER)_dark
+	$(PYTHON) benches/conversion.py --corner $(CORNER) --vin 0.731 --dir build/runs/sim_$(CORNER)_signal
+
+convert: rtl check-corner
+	$(PYTHON) benches/conversion.py --corner $(CORNER) --vin $(VIN) --dir build/runs/convert_$(CORNER)_$(VIN)
+
+trim: check-corner
+	$(PYTHON) benches/trim.py --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf build

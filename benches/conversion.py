@@ -1,0 +1,214 @@
+"""One whole-circuit conversion of a held input, pixel model to corrected code.
+
+The pixel's signal level is found first with short runs of the sample phase, so that the
+held column voltage lands within 0.25 LSB of vin; then the whole conversion runs. Prints
+dc, df, d, vin_held and code_error = |D + 0.5 - (vin_held - VRL)/LSB|.
+"""
+
+import argparse
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice_run  # noqa: E402
+
+VRL = 0.400
+LSB = 1.0e-3
+VCL = 1.392
+PLACE_LSB = 0.25
+
+# clock edges at 10 + 20 n ns; start is taken at 50 ns
+SAMPLE_START_NS = 50.0
+CYCLE_NS = 20.0
+HELD_NS = SAMPLE_START_NS + 24 * CYCLE_NS - 5.0
+VALID_NS = SAMPLE_START_NS + (24 + 32 + 8 + 64 + 2) * CYCLE_NS
+STOP_NS = VALID_NS + 10.0
+
+# dfrtp_1 clock-to-output at about 5 fF, from the kit's sky130_fd_sc_hd Liberty
+# (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95)
+CLOCK_TO_OUTPUT_NS = {"tt": 0.31, "ss": 0.63, "ff": 0.20, "sf": 0.31, "fs": 0.31}
+
+# the ADC's supply and the references that feed its strings and clamp, with their levels
+SUPPLIES = {"vdd": None, "vrl_src": "vrl_v", "vrh_src": "vrh_v", "vfl_src": "vfl_v",
+            "vfh_src": "vfh_v", "vcl_src": "vcl_v"}
+
+# the pixel's signal path gain from its photodiode level to VS, first guess
+PATH_GAIN = 1.0
+
+
+def code_error(code, vin_held):
+    return abs(code + 0.5 - (vin_held - VRL) / LSB)
+
+
+def correct(dc, df):
+    return min(max(32 * dc + df - 16, 0), 1023)
+
+
+def reference_levels():
+    """Reference voltages as the shared bench sources set them."""
+    text = (spice_run.ROOT / "benches" / "sources.spice").read_text()
+    levels = {}
+    for name, value in re.findall(r"(\w+_v)\s*=\s*([0-9.eE+-]+)", text):
+        levels[name] = float(value)
+    return levels
+
+
+def analog_power(found, vdd):
+    """Power the supply and the references deliver, from average branch currents."""
+    levels = reference_levels()
+    total = 0.0
+    for source, level in SUPPLIES.items():
+        volts = vdd if level is None else levels[level]
+        total += -volts * found[f"i_{source}"]
+    return total
+
+
+def bits(levels, vdd):
+    """Digital word from bridge output levels, most significant first."""
+    word = 0
+    for level in levels:
+        if vdd * 0.2 < level < vdd * 0.8:
+            raise ValueError(f"code bit at {level:.3f} V is neither 0 nor 1")
+        word = 2 * word + (1 if level > vdd / 2 else 0)
+    return word
+
+
+def deck(setup, vpd, trim, stop_ns, cosim):
+    body = spice_run.include_paths((spice_run.ROOT / "benches" / "conversion.sp").read_text())
+    title, rest = body.split("\n", 1)
+    tclkq = CLOCK_TO_OUTPUT_NS[setup.process]
+    code_nodes = ["valid"] + [f"d{i}" for i in range(10)] + [f"dc{i}" for i in range(5)] + \
+        [f"df{i}" for i in range(6)]
+    at = (stop_ns - 1.0) * 1e-9
+    meas = [f"meas tran vin_held find v(vs) at={HELD_NS * 1e-9:.6e}"]
+    if stop_ns >= VALID_NS:
+        meas += [f"meas tran {n}_v find v({n}) at={at:.6e}" for n in code_nodes]
+        window = f"from={SAMPLE_START_NS * 1e-9:.6e} to={at:.6e}"
+        meas += [f"meas tran i_{s} avg i({s}) {window}" for s in SUPPLIES]
+    echoes = [f'echo "vin_held = $&vin_held"']
+    if stop_ns >= VALID_NS:
+        echoes += [f'echo "{n}_v = $&{n}_v"' for n in code_nodes]
+        echoes += [f'echo "i_{s} = $&i_{s}"' for s in SUPPLIES]
+    saves = "v(vs) v(vr) v(rampc) v(rampf) v(out) " + " ".join(f"i({s})" for s in SUPPLIES) + " " + \
+        " ".join(f"v({n})" for n in code_nodes)
+    control = "\n".join([
+        ".control",
+        "set num_threads=1",
+        f"save {saves}",
+        f"tran 0.1n {stop_ns * 1e-9:.6e}",
+        *meas,
+        *echoes,
+        ".endc",
+    ])
+    return "\n".join([
+        title,
+        setup.header,
+        setup.netlist,
+        ".options reltol=1e-4",
+        f".param vpd={vpd:.6f} trim={trim}",
+        f'.model illstair_logic d_cosim simulation="ivlng" sim_args=["{cosim}"] delay={tclkq}n',
+        rest.replace(".end\n", "").rstrip(),
+        control,
+        ".end",
+        "",
+    ])
+
+
+def default_trim(setup):
+    """Trim code for the conversion: the bench's own, else the centre code."""
+    return int(os.environ.get("SIGNOFF_TRIM", "8"))
+
+
+def held(setup, vpd, trim, cosim, tag):
+    found = spice_run.run(deck(setup, vpd, trim, HELD_NS + 2.0, cosim), setup.dir, tag)
+    return spice_run.need(found, ["vin_held"], tag)[0]
+
+
+def place(setup, vin, trim, cosim):
+    """Pixel level that puts VS at vin after sampling, by secant steps on short runs."""
+    if vin >= VCL:
+        return setup.vdd
+    vpd = min(max(setup.vdd - (VCL - vin) / PATH_GAIN, 0.3), setup.vdd)
+    seen = []
+    for step in range(6):
+        vs = held(setup, vpd, trim, cosim, f"place{step}")
+        seen.append((vpd, vs))
+        if abs(vs - vin) < 0.1 * LSB:
+            return vpd
+        if len(seen) >= 2 and seen[-1][0] != seen[-2][0]:
+            slope = (seen[-1][1] - seen[-2][1]) / (seen[-1][0] - seen[-2][0])
+        else:
+            slope = PATH_GAIN
+        if slope <= 0:
+            raise spice_run.SpiceError(f"VS does not follow the pixel level (slope {slope:.3f})")
+        vpd = min(max(vpd + (vin - vs) / slope, 0.0), setup.vdd)
+    raise spice_run.SpiceError(f"VS could not be placed at {vin:.4f} V: last {seen[-1][1]:.5f} V")
+
+
+def convert(setup, vin, trim, cosim, dark=False):
+    vpd = setup.vdd if dark else place(setup, vin, trim, cosim)
+    started = time.process_time()
+    wall = time.time()
+    found = spice_run.run(deck(setup, vpd, trim, STOP_NS, cosim), setup.dir, "conversion")
+    names = ["vin_held", "valid_v"] + [f"i_{s}" for s in SUPPLIES] + [f"d{i}_v" for i in range(10)] + \
+        [f"dc{i}_v" for i in range(5)] + [f"df{i}_v" for i in range(6)]
+    spice_run.need(found, names, "conversion")
+    if found["valid_v"] < setup.vdd / 2:
+        raise spice_run.SpiceError("the conversion never flagged valid")
+    d = bits([found[f"d{i}_v"] for i in range(9, -1, -1)], setup.vdd)
+    dc = bits([found[f"dc{i}_v"] for i in range(4, -1, -1)], setup.vdd)
+    df = bits([found[f"df{i}_v"] for i in range(5, -1, -1)], setup.vdd)
+    if d != correct(dc, df):
+        raise spice_run.SpiceError(f"logic gave D = {d} from Dc = {dc}, Df = {df}")
+    vin_held = found["vin_held"]
+    return {
+        "dc": dc,
+        "df": df,
+        "d": d,
+        "vin_held": vin_held,
+        "placed_lsb": (vin_held - vin) / LSB,
+        "code_error": code_error(d, vin_held),
+        "supply_ua": -found["i_vdd"] * 1e6,
+        "analog_uw": analog_power(found, setup.vdd) * 1e6,
+        "wall_s": time.time() - wall,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--vin", type=float, default=None, help="held column voltage, V")
+    parser.add_argument("--corner", default=None, help="corner name, when run by hand")
+    parser.add_argument("--trim", type=int, default=None, help="fine-ramp trim code 0..15")
+    parser.add_argument("--dark", action="store_true", help="convert a dark pixel")
+    parser.add_argument("--dir", default=None, help="run folder, when run by hand")
+    args = parser.parse_args(argv)
+
+    vin = args.vin
+    if vin is None:
+        vin = float(os.environ.get("SIGNOFF_VIN", "0.9125"))
+    if not args.dark and not 0.38 <= vin <= 1.44:
+        parser.error(f"vin {vin} V is outside the input range 0.400 to 1.424 V")
+    trim = args.trim if args.trim is not None else int(os.environ.get("SIGNOFF_TRIM", "8"))
+    if not 0 <= trim <= 15:
+        parser.error(f"trim {trim} is not a 4-bit code")
+    cosim = spice_run.ROOT / "build" / "rtl" / "illstair_cosim.vvp"
+    if not cosim.is_file():
+        parser.error(f"{cosim} is missing; run make rtl")
+    try:
+        setup = spice_run.Setup(args.corner, args.dir)
+        result = convert(setup, vin, trim, cosim, args.dark)
+    except (spice_run.SpiceError, ValueError) as error:
+        print(f"conversion failed: {error}", file=sys.stderr)
+        return 1
+    for name in ("dc", "df", "d"):
+        print(f"{name} = {result[name]}")
+    for name in ("vin_held", "placed_lsb", "code_error", "supply_ua", "analog_uw", "wall_s"):
+        print(f"{name} = {result[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
