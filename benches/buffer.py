@@ -8,6 +8,7 @@ phase_margin_19p as "name = number" lines.
 
 import os
 import sys
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -31,7 +32,9 @@ def load_columns(path, columns):
     if not path.is_file():
         raise MeasurementError(f"{path}: missing")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasurementError(f"{path}: not a numeric table ({error})") from None
     if data.size == 0 or data.shape[0] < 3:

@@ -3,7 +3,8 @@ ramp buffers joined by the bank, tap-line drive, step and loop analyses
 .include benches/bank.spice
 .param vcm=0.912
 .param vrest=0.912
-.option reltol=1e-5 vntol=1e-8 abstol=1e-13
+* tight tolerances resolve a 10 uv residual; the trapezoidal rule stalled at ss_m20 and vcm = 1.424, so gear
+.option reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear
 
 vdd vdd 0 {vdd}
 vddc vdd vdd_c 0
@@ -12,7 +13,7 @@ vddf vdd vdd_f 0
 * coarse tap line: 32 lsb step down onto vcm at 200 ns, 4 kohm into 250 ff
 vcoarse_dc tapc_dc 0 {vcm}
 vcoarse_step tapc tapc_dc pwl(0 0.032 199.9n 0.032 200.1n 0)
-xrtapc tapc inc 0 sky130_fd_pr__res_high_po_0p69 l=6.5
+xrtapc tapc inc 0 sky130_fd_pr__res_high_po_0p69 l=7.4
 xctapc inc 0 sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
 xbc inc rampc rampc ibias_bc vdd_c 0 ramp_buf
 
@@ -32,7 +33,7 @@ xbank rampc rampf hold vdd 0 bank
 iloop_bias vdd ibias_loop 10u
 rloop_bias vdd ibias_loop 10meg
 vloop_dc tapl 0 {vcm}
-xrtapl tapl inl 0 sky130_fd_pr__res_high_po_0p69 l=6.5
+xrtapl tapl inl 0 sky130_fd_pr__res_high_po_0p69 l=7.4
 xctapl inl 0 sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
 xbl inl fbl outl ibias_loop vdd 0 ramp_buf
 lbreak outl fbl 1meg

@@ -14,6 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice_run  # noqa: E402
+import trim  # noqa: E402
 
 VRL = 0.400
 LSB = 1.0e-3
@@ -118,8 +119,9 @@ def deck(setup, vpd, trim, stop_ns, cosim):
 
 
 def default_trim(setup):
-    """Trim code for the conversion: the bench's own, else the centre code."""
-    return int(os.environ.get("SIGNOFF_TRIM", "8"))
+    """Trim code chosen at 27 C for the corner's process, as the fine-span row has it."""
+    code, _, _ = trim.search(setup, trim.at_temperature(setup.header, 27.0))
+    return code
 
 
 def held(setup, vpd, trim, cosim, tag):
@@ -191,19 +193,20 @@ def main(argv=None):
         vin = float(os.environ.get("SIGNOFF_VIN", "0.9125"))
     if not args.dark and not 0.38 <= vin <= 1.44:
         parser.error(f"vin {vin} V is outside the input range 0.400 to 1.424 V")
-    trim = args.trim if args.trim is not None else int(os.environ.get("SIGNOFF_TRIM", "8"))
-    if not 0 <= trim <= 15:
-        parser.error(f"trim {trim} is not a 4-bit code")
+    if args.trim is not None and not 0 <= args.trim <= 15:
+        parser.error(f"trim {args.trim} is not a 4-bit code")
     cosim = spice_run.ROOT / "build" / "rtl" / "illstair_cosim.vvp"
     if not cosim.is_file():
         parser.error(f"{cosim} is missing; run make rtl")
     try:
         setup = spice_run.Setup(args.corner, args.dir)
-        result = convert(setup, vin, trim, cosim, args.dark)
-    except (spice_run.SpiceError, ValueError) as error:
+        code = args.trim if args.trim is not None else default_trim(setup)
+        result = convert(setup, vin, code, cosim, args.dark)
+        result["trim_code"] = code
+    except (spice_run.SpiceError, trim.TrimError, ValueError) as error:
         print(f"conversion failed: {error}", file=sys.stderr)
         return 1
-    for name in ("dc", "df", "d"):
+    for name in ("trim_code", "dc", "df", "d"):
         print(f"{name} = {result[name]}")
     for name in ("vin_held", "placed_lsb", "code_error", "supply_ua", "analog_uw", "wall_s"):
         print(f"{name} = {result[name]:.6g}")

@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import conversion  # noqa: E402
 import spice_run  # noqa: E402
+import trim  # noqa: E402
 
 SIGNAL_VIN = 0.731
 
@@ -22,7 +23,7 @@ def main():
             raise spice_run.SpiceError(f"{cosim} is missing; run make rtl")
         setup = spice_run.Setup(corner)
         result = conversion.convert(setup, SIGNAL_VIN, conversion.default_trim(setup), cosim)
-    except (spice_run.SpiceError, ValueError) as error:
+    except (spice_run.SpiceError, trim.TrimError, ValueError) as error:
         print(f"power failed: {error}", file=sys.stderr)
         return 1
     print(f"analog_mw = {result['analog_uw'] / 1000:.4f}")

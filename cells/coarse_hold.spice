@@ -7,16 +7,17 @@ xi2n h hb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xi3p hbb h VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy pmos drive, light load
 xi3n hbb h VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy pmos drive, light load
 
-* lvt transmission gate, sized for ron at ss_m20 and 0.91 v
-xsn RAMPC hb VR VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 1.5 kohm at 0.91 v, ss_m20
-xsp RAMPC h VR VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ l=0.5 keeps it off at 1.7 v, ff_85
+* lvt transmission gate, sized for ron at ss_m20 and 0.91 v; equal nmos and pmos gate areas,
+* so that the dummies' channels trade places as vr moves and alpha stays level
+xsn RAMPC hb VR VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 1.3 kohm at 0.91 v, ss_m20
+xsp RAMPC h VR VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the top levels; l=0.5 for leakage at ff_85
 
 * half-size dummies on the held side
-xdn VR h VR VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ near half of xsn, least held step
-xdp VR hbb VR VDD sky130_fd_pr__pfet_01v8_lvt w=5.8 l=0.5 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ near half of xsp, least held step
+xdn VR h VR VSS sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ just under half of xsn, held step within 0.4 lsb
+xdp VR hbb VR VDD sky130_fd_pr__pfet_01v8_lvt w=1.84 l=0.5 ad=0.5336 as=0.5336 pd=4.26 ps=4.26 $ just under half of xsp, held step within 0.4 lsb
 
 * hold capacitor, bottom plate driven by the fine buffer
-xcj VR RAMPF sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ about 600 ff, alpha near 0.95
+xcj VR RAMPF sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 605 ff, alpha 0.92 to 0.94
 
 cw_hb hb VSS 2f $ wire
 cw_h h VSS 2f $ wire

@@ -1,58 +1,87 @@
 .subckt ramp_buf IN FB OUT IBIAS VDD VSS
-xmb IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbs1 pb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpb pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbs2 pt IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcs3 pt cs VSS VSS sky130_fd_pr__nfet_01v8 w=1.333 l=0.5 ad=0.3866 as=0.3866 pd=3.246 ps=3.246
-xmptd pt pt VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmbs7 vbpc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpc vbpc vbpc xpc VDD sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrpc VDD xpc VSS sky130_fd_pr__res_high_po_0p35 l=26
-xmbs3 vbnc pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnc vbnc vbnc xnc VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.3 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xrnc xnc VSS VSS sky130_fd_pr__res_high_po_0p35 l=31
-xmbs4 vref pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrref vref VSS VSS sky130_fd_pr__res_high_po_0p35 l=100
-xmdp1 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xmdp2 vabp vabp d1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbs5 vabp IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn1 e1 e1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmdn2 vabn vabn e1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbs6 vabn pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpt tp pb VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
-xmpi1 r2 IN tp tp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
-xmpi2 r1 FB tp tp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
-xmsw cs vref tp tp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
-xmcs1 cs cs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmcs2 tn cs VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmni1 s2 IN tn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmni2 s1 FB tn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm5 s1 pt VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
-xm6 s2 pt VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
-xm7 l1 vbpc s1 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.3 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
-xm8 A vbpc s2 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.3 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
-xmfp l2 vabp l1 VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmfn l1 vabn l2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmabp B vabp A VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmabn A vabn B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm11 l2 vbnc r1 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
-xm12 B vbnc r2 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
-xm9 r1 l2 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
-xm10 r2 l2 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
-xmop OUT A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
-xmon OUT B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.25 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
-xcc1 OUT s2 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xcc2 OUT r2 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-cw_s1 s1 VSS 1f
-cw_s2 s2 VSS 1f
-cw_l1 l1 VSS 1f
-cw_l2 l2 VSS 1f
-cw_r1 r1 VSS 1f
-cw_r2 r2 VSS 1f
-cw_A A VSS 1f
-cw_B B VSS 1f
-cw_tp tp VSS 1f
-cw_tn tn VSS 1f
-cw_cs cs VSS 1f
-cw_pt pt VSS 1f
+* bias
+xmbias IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua reference, long for matching
+xmbias_p bias_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua into the pmos reference
+xmref_p bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 ua unit of every pmos source
+xmcasc_p_sink casc_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua
+xmcasc_p casc_p casc_p casc_p_low VDD sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ top cascode density at 10 ua
+xrcasc_p VDD casc_p_low VSS sky130_fd_pr__res_high_po_0p35 l=26 $ 0.25 v drain room for the top sources
+xmcasc_n_src casc_n bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 ua
+xmcasc_n casc_n casc_n casc_n_low VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.3 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ bottom cascode density at 10 ua
+xrcasc_n casc_n_low VSS VSS sky130_fd_pr__res_high_po_0p35 l=31 $ 0.3 v drain room for the mirror
+
+* class-ab bias: translinear loops set about 340 ua in the output pair
+xmab_p_src1 ab_p_mid ab_p_mid VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ output pmos over 36
+xmab_p_src2 ab_p ab_p ab_p_mid VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ class-ab pmos over 4.5
+xmab_p_sink ab_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua
+xmab_n_src1 ab_n_mid ab_n_mid VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output nmos over 37
+xmab_n_src2 ab_n ab_n ab_n_mid VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ class-ab nmos over 4
+xmab_n_feed ab_n bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 ua
+
+* switch level: an nmos diode plus 0.25 v, so the nmos pair takes over only once it has headroom;
+* the diode keeps the node near 13 kohm, because the switch gate is kicked by every ramp step
+xmswitch_feed switch_ref bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 20 ua for a low impedance
+xrswitch switch_ref switch_low VSS sky130_fd_pr__res_high_po_0p35 l=10 $ 0.25 v above the diode
+xmswitch_diode switch_low switch_low VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ nmos pair density, tracks its threshold
+
+* rail-to-rail input with a current switch: the tail goes to the pmos pair below switch_ref
+* and through the switch and a 1:1 mirror to the nmos pair above it, so gm stays near constant
+xmtail_p tail_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ 110 ua tail
+xmin_p_pos mirror_r IN tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ moderate inversion, own well
+xmin_p_neg mirror_l FB tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ moderate inversion, own well
+xmswitch switch switch_ref tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ matches the pair for a sharp handover
+xmswitch_mirror switch switch VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 1:1 with the nmos tail
+xmtail_n tail_n switch VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ low drain room at 0.75 v
+xmin_n_pos fold_r IN tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm near the pmos pair
+xmin_n_neg fold_l FB tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm near the pmos pair
+
+* top sources carry 120 ua plus half the switch current, so the class-ab branch current
+* does not follow the input common mode
+xmtop_sink top IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 ua
+xmtop_track top switch VSS VSS sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ switch current over 12
+xmtop_ref top top VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 1:6 with the top sources
+
+* folded summing stage
+xmtop_l fold_l top VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ 0.15 v saturation at 120 ua
+xmtop_r fold_r top VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ 0.15 v saturation at 120 ua
+xmcasc_l sum_l casc_p fold_l VDD sky130_fd_pr__pfet_01v8 w=96 l=0.3 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ gain, fast compensation node
+xmcasc_r gate_p casc_p fold_r VDD sky130_fd_pr__pfet_01v8 w=96 l=0.3 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ gain, fast compensation node
+xmfloat_p mirror_gate ab_p sum_l VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ copy of the class-ab pair
+xmfloat_n sum_l ab_n mirror_gate VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the class-ab pair
+xmab_p gate_n ab_p gate_p VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ about 45 ua, 4.5 units
+xmab_n gate_p ab_n gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 45 ua, 4 units
+xmcasc_bl mirror_gate casc_n mirror_l VSS sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ gain, fast compensation node
+xmcasc_br gate_n casc_n mirror_r VSS sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ gain, fast compensation node
+xmmirror_l mirror_l mirror_gate VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ up to 230 ua, long for output resistance
+xmmirror_r mirror_r mirror_gate VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ up to 230 ua, long for output resistance
+
+* class-ab output and cascoded miller compensation
+xmout_p OUT gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ l=0.5 keeps gate_p 0.4 v below vdd at ff
+xmout_n OUT gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.25 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 $ 4.5 ms at 340 ua, gain
+xcomp_p OUT fold_r sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pf, about 70 mhz with the pair gm
+xcomp_n OUT mirror_r sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pf, about 70 mhz with the pair gm
+
+cw_bias_p bias_p VSS 2f $ wire
+cw_casc_p casc_p VSS 2f $ wire
+cw_casc_p_low casc_p_low VSS 1f $ wire
+cw_casc_n casc_n VSS 2f $ wire
+cw_casc_n_low casc_n_low VSS 1f $ wire
+cw_ab_p ab_p VSS 2f $ wire
+cw_ab_p_mid ab_p_mid VSS 1f $ wire
+cw_ab_n ab_n VSS 2f $ wire
+cw_ab_n_mid ab_n_mid VSS 1f $ wire
+cw_switch_ref switch_ref VSS 2f $ wire
+cw_switch_low switch_low VSS 1f $ wire
+cw_tail_p tail_p VSS 3f $ wire
+cw_tail_n tail_n VSS 2f $ wire
+cw_switch switch VSS 2f $ wire
+cw_top top VSS 3f $ wire
+cw_fold_l fold_l VSS 3f $ wire
+cw_fold_r fold_r VSS 3f $ wire
+cw_sum_l sum_l VSS 2f $ wire
+cw_mirror_gate mirror_gate VSS 3f $ wire
+cw_mirror_l mirror_l VSS 3f $ wire
+cw_mirror_r mirror_r VSS 3f $ wire
+cw_gate_p gate_p VSS 3f $ wire
+cw_gate_n gate_n VSS 3f $ wire
 .ends ramp_buf

@@ -210,53 +210,53 @@ xtp3 tb3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * upper ladder shunt
 xwt3n VFH TRIM3 xt VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the whole shunt, ron 2 percent
 xwt3p VFH tb3 xt VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrt0 xt mt0 VSS sky130_fd_pr__res_high_po_0p35 l=207.7 $ +0.75 percent
+xrt0 xt mt0 VSS sky130_fd_pr__res_high_po_0p35 l=213.5 $ +0.75 percent
 xwt0n mt0 TRIM0 ft VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in 200 kohm, ron negligible
 xwt0p mt0 tb0 ft VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrt1 xt mt1 VSS sky130_fd_pr__res_high_po_0p35 l=102.4 $ +1.5 percent
+xrt1 xt mt1 VSS sky130_fd_pr__res_high_po_0p35 l=105.3 $ +1.5 percent
 xwt1n mt1 TRIM1 ft VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwt1p mt1 tb1 ft VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwt2n xt TRIM2 yt VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xwt2p xt tb2 yt VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrt2 yt ft VSS sky130_fd_pr__res_high_po_0p35 l=51.6 $ +3 percent
-xrt3 yt mt3 VSS sky130_fd_pr__res_high_po_0p35 l=71.5 $ wider steps above +3 percent
+xrt2 yt ft VSS sky130_fd_pr__res_high_po_0p35 l=53.2 $ +3 percent
+xrt3 yt mt3 VSS sky130_fd_pr__res_high_po_0p35 l=69.8 $ wider steps above +3 percent
 xwt4n mt3 TRIM0 ft VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwt4p mt3 tb0 ft VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrt4 yt mt4 VSS sky130_fd_pr__res_high_po_0p35 l=34 $ wider steps above +3 percent
+xrt4 yt mt4 VSS sky130_fd_pr__res_high_po_0p35 l=33.1 $ wider steps above +3 percent
 xwt5n mt4 TRIM1 ft VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwt5p mt4 tb1 ft VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * lower ladder shunt
 xwb3n f0 TRIM3 xb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xwb3p f0 tb3 xb VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrb0 xb mb0 VSS sky130_fd_pr__res_high_po_0p35 l=207.7 $ +0.75 percent
+xrb0 xb mb0 VSS sky130_fd_pr__res_high_po_0p35 l=213.5 $ +0.75 percent
 xwb0n mb0 TRIM0 VFL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwb0p mb0 tb0 VFL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrb1 xb mb1 VSS sky130_fd_pr__res_high_po_0p35 l=102.4 $ +1.5 percent
+xrb1 xb mb1 VSS sky130_fd_pr__res_high_po_0p35 l=105.3 $ +1.5 percent
 xwb1n mb1 TRIM1 VFL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwb1p mb1 tb1 VFL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwb2n xb TRIM2 yb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xwb2p xb tb2 yb VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrb2 yb VFL VSS sky130_fd_pr__res_high_po_0p35 l=51.6 $ +3 percent
-xrb3 yb mb3 VSS sky130_fd_pr__res_high_po_0p35 l=71.5 $ wider steps above +3 percent
+xrb2 yb VFL VSS sky130_fd_pr__res_high_po_0p35 l=53.2 $ +3 percent
+xrb3 yb mb3 VSS sky130_fd_pr__res_high_po_0p35 l=69.8 $ wider steps above +3 percent
 xwb4n mb3 TRIM0 VFL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwb4p mb3 tb0 VFL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrb4 yb mb4 VSS sky130_fd_pr__res_high_po_0p35 l=34 $ wider steps above +3 percent
+xrb4 yb mb4 VSS sky130_fd_pr__res_high_po_0p35 l=33.1 $ wider steps above +3 percent
 xwb5n mb4 TRIM1 VFL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwb5p mb4 tb1 VFL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * string shunt
 xws3n ft tb3 xs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xws3p ft TRIM3 xs VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrs0 xs f0 VSS sky130_fd_pr__res_high_po_0p35 l=431.9 $ -0.75 percent
-xrs1 xs ms1 VSS sky130_fd_pr__res_high_po_0p35 l=410 $ -0.75 percent
+xrs0 xs f0 VSS sky130_fd_pr__res_high_po_0p35 l=443.8 $ -0.75 percent
+xrs1 xs ms1 VSS sky130_fd_pr__res_high_po_0p35 l=421.8 $ -0.75 percent
 xws0n ms1 tb0 f0 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xws0p ms1 TRIM0 f0 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrs2 xs ms2 VSS sky130_fd_pr__res_high_po_0p35 l=203.7 $ -1.5 percent
+xrs2 xs ms2 VSS sky130_fd_pr__res_high_po_0p35 l=209.6 $ -1.5 percent
 xws1n ms2 tb1 f0 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xws1p ms2 TRIM1 f0 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xws2n xs tb2 ys VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xws2p xs TRIM2 ys VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrs3 ys f0 VSS sky130_fd_pr__res_high_po_0p35 l=74.5 $ -4 percent, wider steps below -3
-xrs4 ys ms4 VSS sky130_fd_pr__res_high_po_0p35 l=234.2 $ wider steps below -3 percent
+xrs3 ys f0 VSS sky130_fd_pr__res_high_po_0p35 l=73 $ -4 percent, wider steps below -3
+xrs4 ys ms4 VSS sky130_fd_pr__res_high_po_0p35 l=234.1 $ wider steps below -3 percent
 xws4n ms4 tb0 f0 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xws4p ms4 TRIM0 f0 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrs5 ys ms5 VSS sky130_fd_pr__res_high_po_0p35 l=115.2 $ wider steps below -3 percent

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed twice before and while the circuits were designed. The first review
+(R1 to R10) worked concrete cases through the plan at its worst corners; the second (S1 to S4)
+read the plan and the specification again. Each row gives the failing case, its severity, the fix,
+and the test or run that covers it with its result now. Results name the run that made them; a
+row marked pending stands in signoff/pending with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R1
+     - Clamped at VRH, a dark pixel converts to 1023 and the clamp pedestal clips the black level.
+     - High
+     - Clamp and auto-zero at T(31) = 1.392 V; dark reads about 992.
+     - ``make sim`` dark conversion. RESULT_R1
+   * - R2
+     - Both comparator inputs are AC-coupled and follow the held level, so the gates sit up to
+       0.87 V below their auto-zero level; an NMOS pair leaves saturation.
+     - High
+     - PMOS LVT input pair auto-zeroed to a replica bias, output-offset storage into the later
+       stages, PMOS auto-zero switches that stay off below ground.
+     - Rows comparator_noise and column_offset at held levels 0.45, 0.9125 and 1.39 V. RESULT_R2
+   * - R3
+     - The fine span measured over 63 steps reads 63 LSB, and a uniform trim step of 1.33 % leaves
+       0.43 LSB.
+     - High
+     - Span = (64/63)·(VR(63) − VR(0)); segmented trim map with fine steps over the central range.
+     - Row fine_span; the trim bench prints the code and residual. RESULT_R3
+   * - R4
+     - The old tap's break kicks VR before the hold opens; absolute windows cannot be kept through
+       standard cells; with Dc = 0 the ramps race the hold.
+     - High
+     - Relative order: tap drivers delayed so that both DACs move at least 0.5 ns after the hold
+       switch is off; no ramp moves on the edge that reads the last coarse decision; bridges take
+       the corner's clock-to-output delay.
+     - Row dac_timing; a Dc = 0 conversion. RESULT_R4
+   * - R5
+     - The bank's CJ array couples RAMPC and RAMPF, so a grounded 10 pF bench misses about
+       0.7 LSB.
+     - Medium
+     - Bank model (CJ array through a lumped bank hold switch) in every whole-circuit bench.
+     - Rows boundary and midscale run with the bank model. RESULT_R5
+   * - R6
+     - A two-pole loop at 45 MHz leaves about 2 LSB of a 32 LSB coarse step at the hold instant.
+     - High
+     - Whole coarse path sized by its settling envelope.
+     - Row coarse_settling at four levels and every corner. RESULT_R6
+   * - R7
+     - Regular-Vt switches are nearly dead at 0.91 V and ss_m20; wide switches load VR and lower
+       alpha.
+     - High
+     - LVT transmission gates sized at ss_m20; CJ of 605 fF; the fine reference span set from the
+       sized alpha.
+     - Rows hold_on_resistance (ss_m20) and hold_droop (ff_85). RESULT_R7
+   * - R8
+     - The code-error budget split 0.5 LSB and left out the trim residual.
+     - Medium
+     - Analog errors budgeted at 0.70 LSB against the 0.75 LSB that a placement within 0.25 LSB
+       leaves.
+     - Row boundary. RESULT_R8
+   * - R9
+     - With 40 uA and 3.5 ns the comparator's gain grows by only 85, so each fine transition
+       shifts 0.6 LSB.
+     - Medium
+     - Fine buffer settles in about 8 ns, leaving 10 ns; four resistor-loaded stages.
+     - Row comparator_resolution. RESULT_R9
+   * - R10
+     - Seventeen whole-circuit conversions may not fit CI.
+     - Medium
+     - One conversion's CPU time measured and CI sized from it; circuit faults aimed at block
+       benches.
+     - CI's printed wall time; doc/design_notes.md. RESULT_R10
+   * - S1
+     - The two ramp buffers load each other through the CJ array, so each sees 19 pF for
+       RAMPC − RAMPF.
+     - High
+     - Buffer bench with both buffers joined by the bank model; stability checked at 19 pF.
+     - Rows coarse_settling (RAMPC − RAMPF) and buffer_margin_joined. RESULT_S1
+   * - S2
+     - A marginal comparator edge sampled by both the hold and the Dc registers can split and
+       lose 32 LSB.
+     - High
+     - One register samples the comparator in each phase and drives hold; Dc, Df and the done
+       flags follow one cycle later from the delayed step index.
+     - rtl/illstair_ctrl.sv; the logic bench that would plant a marginal edge is not built yet
+       (pending).
+   * - S3
+     - Comparator kickback moves the floating VS after sampling, and a code error measured
+       against VS at the trip hides it.
+     - High
+     - vin_held is VS just after the sampler opens, before the coarse ramp; CH on the pixel side
+       of C1 stiffens VS, and two small caps cancel the pair's kick.
+     - conversion bench (vin_held) and row comparator_kick. RESULT_S3
+   * - S4
+     - Fine span depends on the held level through the hold dummies, and no level was stated.
+     - Medium
+     - The trim bench measures the span at Dc = 0, 16 and 31 with one code and reports the worst.
+     - Row fine_span. RESULT_S4
