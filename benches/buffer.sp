@@ -27,7 +27,9 @@ xbf inf rampf rampf ibias_bf vdd_f 0 ramp_buf
 
 * bank joined through its closed hold switch
 vhold hold 0 0
-xbank rampc rampf hold vdd 0 bank
+* the bank sits on avdd: a node named like the vdd parameter becomes that parameter two subcircuit levels down under the HSPICE-compatible mode, and the bank's cells would float
+vbank avdd vdd 0
+xbank rampc rampf hold avdd 0 bank
 
 * third buffer for the loop: broken at fb, 10 pf (19 pf in the second run) to ground
 iloop_bias vdd ibias_loop 10u

@@ -84,7 +84,9 @@ xdc vrl vrh sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 sc8 sc9 sc10 sc11 sc12 sc13 sc14 sc1
 xdf vfl vfh lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo sf15 sf16 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo tr3 tapf vdd 0 ramp_dac_fine
 xbc tapc rampc rampc ibias_bc vdd 0 ramp_buf
 xbf tapf rampf rampf ibias_bf vdd 0 ramp_buf
-xbank rampc rampf hold vdd 0 bank
+* the bank sits on avdd: a node named like the vdd parameter becomes that parameter two subcircuit levels down under the HSPICE-compatible mode, and the bank's cells would float
+vbank avdd vdd 0
+xbank rampc rampf hold avdd 0 bank
 xh rampc vr rampf hold vdd 0 coarse_hold
 vvs vs 0 {0.416+0.032*co}
 xcmp vs vr out lo lo ibias_cmp vdd 0 comparator

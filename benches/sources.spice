@@ -3,7 +3,7 @@
 * each bias is a 10 uA mirror output modelled with 10 Mohm.
 
 .param vrl_v=0.400 vrh_v=1.424 vcl_v=1.392
-.param vfl_v=0.8432 vfh_v=0.9808
+.param vfl_v=0.8451 vfh_v=0.9789
 
 vrl_src vrl_s 0 {vrl_v}
 rrl_src vrl_s vrl 1

@@ -17,7 +17,7 @@ xdn VR h VR VSS sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 ad=1.856 as=1.856 pd=13
 xdp VR hbb VR VDD sky130_fd_pr__pfet_01v8_lvt w=1.84 l=0.5 ad=0.5336 as=0.5336 pd=4.26 ps=4.26 $ just under half of xsp, held step within 0.4 lsb
 
 * hold capacitor, bottom plate driven by the fine buffer
-xcj VR RAMPF sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2 $ 605 ff, alpha 0.92 to 0.94
+xcj VR RAMPF sky130_fd_pr__cap_mim_m3_1 w=22.1 l=22.1 $ 1 pf, matches vs so that the comparator's common-mode kick cancels
 
 cw_hb hb VSS 2f $ wire
 cw_h h VSS 2f $ wire

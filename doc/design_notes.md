@@ -32,3 +32,115 @@ node was named vdd, like the corner's parameter, and ngspice's HSPICE-compatible
 the kit's models need, turned that node into the parameter {vdd}, a new floating node, two
 subcircuit levels down. Fix: the ADC and the bank hang on node avdd, fed from vdd through a 0 V
 source; the expanded netlist (listing expand) was checked for `{vdd}` nodes.
+
+## Ramp buffer
+
+**Loop gain of 55 dB, then the top cascodes in triode at ff_85.** Short SKY130 devices have little
+output resistance, and an LVT output PMOS at L = 0.35 um put its gate only 0.23 V below VDD at
+ff_85. Fix: longer cascodes and mirror, and the output PMOS at L = 0.5 um, which keeps its gate
+0.4 V below VDD.
+
+**Output quiescent current moved 2 to 2.4 times with common mode.** The NMOS pair drew its
+current out of the class-AB branch. Fix: the top current sources also carry half of the
+current-switch current (xmtop_track), so the branch current stays put.
+
+**A 0.2 LSB tail with a 10 ns time constant after coarse steps (ss_m20, 1.168 V).** Each step
+kicked the 100 kohm reference of the input current switch through the switch's gate. Fix: a
+low-impedance reference, an NMOS diode with 12 kohm fed by 20 uA.
+
+**The buffer bench stalled at ss_m20 with vcm = 1.424 V.** Trapezoidal integration under the
+HSPICE-compatible mode stopped advancing. Fix: the deck integrates with gear.
+
+**Coarse settling with the two buffers joined (open).** Both buffers ring through the 9 pF CJ
+array, which kicks the fine buffer by about 2 mV, and the RAMPC - RAMPF residual at the hold
+instant reaches 0.107 LSB at ss_85 (1.424 V) and ff_85 (0.912 V) against the row's 0.1 LSB.
+Attempts recorded: a larger compensation capacitor, and a wider NMOS input pair; both made the
+residual larger. The row stays in signoff/pending with its figure.
+
+## Column
+
+**Regular PMOS mirrors far off their design point.** Regular PMOS at L >= 0.5 um has a threshold
+of 1.0 to 1.2 V in this kit. Fix: bias and mirror PMOS devices are LVT.
+
+**Auto-zero switches that never turned on.** NMOS LVT switches to a 1.1 to 1.4 V bias hardly
+conducted because of body effect. Fix: PMOS LVT switches for the first stage and transmission
+gates for the later stages.
+
+**Offset storage lost at ff_85.** With the comparator saturated, the inputs of stages 2 to 4
+swung up to about 1.83 V and their auto-zero switches leaked, so the output stuck high. Fix: those
+stages auto-zero to a bias 0.3 V lower.
+
+**4 mV kick on VS.** The first-stage tail moves as the pair steers, and the pair's gate charge
+carried that onto the floating VS. Fix: C1 and CH of 2 pF with CH on the pixel side, so that VS
+stays stiff once the sampler opens without lowering the sampler gain, and two 9 fF capacitors
+from the first-stage outputs to the opposite inputs that cancel the pair's kick.
+
+**Decisions of 11 to 15 ns at 0.1 LSB.** A large, Miller-loaded mirror node. Fix: small mirror and
+output devices, narrower stage 3 and 4 pairs and a fourth resistor-loaded stage.
+
+**0.56 mV back-end offset at ff_85.** DIBL in the L = 0.15 um mirror and output NMOS. Fix:
+L = 0.25 um.
+
+**First-stage noise too high (380 uV at ff_85).** A first-stage gain of about 2 let the load
+resistors and stage 2 dominate. Fix: pair width 16 um, and C2, C3, C4 of 400, 200 and 200 fF;
+271 uV at ff_85.
+
+**Held-level step of +3 mV at 1.392 V.** The PMOS dummy turned on before its switch was off.
+Fix: a third inverter delays the PMOS dummy's gate.
+
+**Droop of 1.07 LSB at ff, 85 C, 1.7 V.** The L = 0.35 um hold PMOS leaked. Fix: L = 0.5 um.
+
+**Fine span changed by 2.3 LSB between T(0) and T(31).** With the hold open, the two dummies sit
+on VR as gate capacitance that depends on the held level: the NMOS dummy (0.6 um^2) is on at low
+levels, the PMOS dummy (2.9 um^2) at high ones, so alpha moved from 0.937 to 0.904 at tt and
+fine_span missed at every corner. Fix: NMOS and PMOS switches of equal gate area (13/0.15 and
+4/0.5 um), so that the dummies trade places as VR moves; the spans at Dc = 0, 16 and 31 now agree
+within 0.4 LSB. The dummies were then sized from runs at five held levels to 6.4/0.15 and
+1.84/0.5 um (just under half), which keeps the held step within 0.4 LSB at every corner.
+
+## Ramp DACs
+
+**No dead time between hold and taps.** A plain inverter moves a tap gate about 0.1 ns after the
+select edge, before the hold switch is off. Fix: 70 kohm of poly into each tap driver's first
+gate, about 1 ns of delay, at least 0.73 ns after hold-off at ff_85.
+
+**PMOS-only top taps lost break-before-make at ss_m20.** Cold and slow, the first inverter's
+trip point fell to about VDD/2, so one output broke and made together. Fix: a third inverter, so
+that the PMOS gate takes the two-stage skew.
+
+**Span drifting with temperature.** Short and long resistors mixed in the fine string and its end
+ladders drift by about 1.1 % from 27 to 85 C, because the kit's head resistance has no
+temperature coefficient. Fix: one resistor unit for the string and both ladders; only the
+high-resistance trim shunts are long.
+
+**Trim step too coarse at ss.** The central step measured 0.77 to 0.79 %. Fix: branch resistors
+solved for 0.73 % steps.
+
+## Whole circuit, first signoff run
+
+**Codes 4 to 12 LSB low at mid-scale and above.** The first run of every row converted the low
+boundary (0.655 and 0.657 V) within 0.5 LSB, but read 508 for 0.9125 V at tt and 500 at ss_m20.
+Waveforms of the tt conversion showed two causes.
+- The bank model's lumped hold switch (an NMOS of 9.6 um^2 against a PMOS of 45 um^2, no dummies)
+  opened with the column's and threw +29 mV onto RAMPC and +19 mV onto RAMPF, and the column's own
+  switch, still half on, kept 2.6 mV of it on VR. Fix: the bank model is now nine more copies of
+  the column's coarse_hold cell, so that it kicks RAMPC as a real bank of columns does, with
+  balanced NMOS and PMOS charge and the same dummies.
+- In the fine phase the comparator needed about 2 mV of overdrive. With the hold open, VR floats
+  on 0.65 pF while VS floats on about 1 pF, so the first stage's common-mode kick as it
+  rebalances moved VR more than VS. Fix: CJ of 1 pF, which matches VR's capacitance to VS's;
+  alpha rises to about 0.956 and the fine references were re-centred on it (0.8451 and 0.9789 V),
+  the held step falls to within 0.25 LSB at tt and ff_85.
+
+**Boundary codes 1.5 LSB low at 1.167 and 1.169 V (open).** After the bank model and CJ changes
+the tt conversions read 254, 256, 511, 765 and 767 for 0.655, 0.657, 0.9125, 1.167 and 1.169 V
+(code errors 0.5, 0.5, 1.0, 1.5 and 1.5 LSB). At 1.167 V the held level was within 0.4 mV of
+T(23) and VS within 0.5 mV of where it was sampled, but in the fine phase the comparator let
+VS − VR reach 2.4 mV for 12 ns without deciding and took 17 ns to decide 3.4 mV, while a slow
+ramp through the same level with the hold open trips at 0.09 mV. The comparator is therefore too
+slow in the fine phase at the high common-mode levels, after the 47 LSB excursion at the start of
+the fine ramp, which its staircase bench does not reproduce. Attempts recorded: the first run
+(4.5 LSB), the bank model and CJ change (1.5 LSB). The next step is a comparator bench that
+replays the fine phase with VR floating on CJ, and more first-stage current or headroom at the
+top of the range. The boundary row stays in signoff/pending with its figure; midscale is met at
+tt (1.0 LSB) and missed at ss_m20 (11 LSB), whose cause has not been traced yet.
