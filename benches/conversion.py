@@ -208,7 +208,10 @@ def main(argv=None):
         return 1
     for name in ("trim_code", "dc", "df", "d"):
         print(f"{name} = {result[name]}")
-    for name in ("vin_held", "placed_lsb", "code_error", "supply_ua", "analog_uw", "wall_s"):
+    names = ["vin_held", "code_error", "supply_ua", "analog_uw", "wall_s"]
+    if not args.dark:
+        names.insert(1, "placed_lsb")
+    for name in names:
         print(f"{name} = {result[name]:.6g}")
     return 0
 

@@ -143,4 +143,29 @@ the fine ramp, which its staircase bench does not reproduce. Attempts recorded: 
 (4.5 LSB), the bank model and CJ change (1.5 LSB). The next step is a comparator bench that
 replays the fine phase with VR floating on CJ, and more first-stage current or headroom at the
 top of the range. The boundary row stays in signoff/pending with its figure; midscale is met at
-tt (1.0 LSB) and missed at ss_m20 (11 LSB), whose cause has not been traced yet.
+tt (1.0 LSB) and missed at ss_m20 (11), ss_85 (6) and ff_85 (17 LSB) in the CI run of commit 471a6fd; those causes have not been traced yet.
+
+## CPU time and CI
+
+One whole conversion at tt (about 950 devices with the bank model, 2.66 us at reltol = 1e-4,
+one ngspice thread) took 233 s in its first form; with the bank built from hold cells it takes
+about 250 s, and the conversion bench adds the trim search (about 40 s) and two or three
+sample-phase runs of about 50 s each that place the held level, 330 to 410 s in all. CI runs nine
+such benches (four boundary, four midscale, one power) beside the block benches, which is two
+waves on 8 cores: the CI run of commit 471a6fd took 1341 s. The planted circuit fault reruns
+only the column bench (8 s). On a machine of 2 cores the same run would take about three times
+as long, still inside CI's limit.
+
+## Recorded conversions outside CI
+
+A dark pixel at tt (`python3 benches/conversion.py --corner tt --dark`, run by hand on commit
+471a6fd plus the documentation changes) held VS at 1.4232 V and converted to 1019 (Dc = 31,
+Df = 43, trim code 8), a code error of 3.7 LSB near the top of the range. The bench pixel's
+column line was still rising after the clamp released, so dark sat 31 mV above the clamp level
+rather than at about 992; the code is not clipped, but the black level has only 4 LSB of room
+against the 32 LSB the plan meant to leave. The pixel model's settling before the clamp opens is
+the next thing to correct.
+
+A Dc = 0 conversion at tt (`python3 benches/conversion.py --corner tt --vin 0.41`, same circuit)
+held VS at 0.4100 V and converted to 10 (Dc = 0, Df = 26), a code error of 0.49 LSB: with Dc = 0
+the hold opens on the edge where both ramps would jump, and the held level was kept.
