@@ -21,11 +21,29 @@ LSB = 1.0e-3
 VCL = 1.392
 PLACE_LSB = 0.25
 
-# clock edges at 10 + 20 n ns; start is taken at 50 ns
+
+
+def logic_timing(path=spice_run.ROOT / "rtl" / "illstair_ctrl.sv"):
+    """Phase lengths and sample-phase strobes, in cycles, as the logic declares them."""
+    found = {name: int(value) for name, value in
+             re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", Path(path).read_text())}
+    names = ["SampleCycles", "CoarseCycles", "TransCycles", "FineCycles", "Az1Off", "TxOn", "TxOff"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise spice_run.SpiceError(f"{path} declares no {', '.join(missing)}")
+    return found
+
+
+# clock edges at 10 + 20 n ns; start is taken at 50 ns, and each strobe moves at the edge that
+# starts its cycle of the sample phase
+TIMING = logic_timing()
 SAMPLE_START_NS = 50.0
 CYCLE_NS = 20.0
-HELD_NS = SAMPLE_START_NS + 24 * CYCLE_NS - 5.0
-VALID_NS = SAMPLE_START_NS + (24 + 32 + 8 + 64 + 2) * CYCLE_NS
+HELD_NS = SAMPLE_START_NS + TIMING["SampleCycles"] * CYCLE_NS - 5.0
+AZ_RELEASE_NS = SAMPLE_START_NS + TIMING["Az1Off"] * CYCLE_NS
+TRANSFER_NS = (TIMING["TxOff"] - TIMING["TxOn"]) * CYCLE_NS
+VALID_NS = SAMPLE_START_NS + (TIMING["SampleCycles"] + TIMING["CoarseCycles"] + TIMING["TransCycles"]
+                              + TIMING["FineCycles"] + 2) * CYCLE_NS
 STOP_NS = VALID_NS + 10.0
 
 # dfrtp_1 clock-to-output at about 5 fF, from the kit's sky130_fd_sc_hd Liberty
@@ -36,8 +54,16 @@ CLOCK_TO_OUTPUT_NS = {"tt": 0.31, "ss": 0.63, "ff": 0.20, "sf": 0.31, "fs": 0.31
 SUPPLIES = {"vdd": None, "vrl_src": "vrl_v", "vrh_src": "vrh_v", "vfl_src": "vfl_v",
             "vfh_src": "vfh_v", "vcl_src": "vcl_v"}
 
-# the pixel's signal path gain from its photodiode level to VS, first guess
-PATH_GAIN = 1.0
+# the pixel's signal path gain from its photodiode level to VS, first guess; a level above VDD
+# gives charge of the other sign and reaches held levels above dark, up to the top of the range
+PATH_GAIN = 0.85
+VPD_ABOVE = 0.2
+STARTED = time.time()
+
+
+def progress(text):
+    """One line on stderr as each long step starts, so that a long run shows it is alive."""
+    print(f"[{time.time() - STARTED:7.1f} s] {text}", file=sys.stderr, flush=True)
 
 
 def code_error(code, vin_held):
@@ -84,12 +110,15 @@ def deck(setup, vpd, trim, stop_ns, cosim):
     code_nodes = ["valid"] + [f"d{i}" for i in range(10)] + [f"dc{i}" for i in range(5)] + \
         [f"df{i}" for i in range(6)]
     at = (stop_ns - 1.0) * 1e-9
-    meas = [f"meas tran vin_held find v(vs) at={HELD_NS * 1e-9:.6e}"]
+    # VS - VR just before the first auto-zero release, which becomes the comparator's zero
+    meas = [f"meas tran vin_held find v(vs) at={HELD_NS * 1e-9:.6e}",
+            f"meas tran vs_az find v(vs) at={(AZ_RELEASE_NS - 0.5) * 1e-9:.6e}",
+            f"meas tran vr_az find v(vr) at={(AZ_RELEASE_NS - 0.5) * 1e-9:.6e}"]
     if stop_ns >= VALID_NS:
         meas += [f"meas tran {n}_v find v({n}) at={at:.6e}" for n in code_nodes]
         window = f"from={SAMPLE_START_NS * 1e-9:.6e} to={at:.6e}"
         meas += [f"meas tran i_{s} avg i({s}) {window}" for s in SUPPLIES]
-    echoes = [f'echo "vin_held = $&vin_held"']
+    echoes = [f'echo "vin_held = $&vin_held"', 'echo "vs_az = $&vs_az"', 'echo "vr_az = $&vr_az"']
     if stop_ns >= VALID_NS:
         echoes += [f'echo "{n}_v = $&{n}_v"' for n in code_nodes]
         echoes += [f'echo "i_{s} = $&i_{s}"' for s in SUPPLIES]
@@ -109,7 +138,7 @@ def deck(setup, vpd, trim, stop_ns, cosim):
         setup.header,
         setup.netlist,
         ".options reltol=1e-4",
-        f".param vpd={vpd:.6f} trim={trim}",
+        f".param vpd={vpd:.6f} trim={trim} ttx={TRANSFER_NS:g}n",
         f'.model illstair_logic d_cosim simulation="ivlng" sim_args=["{cosim}"] delay={tclkq}n',
         rest.replace(".end\n", "").rstrip(),
         control,
@@ -120,6 +149,7 @@ def deck(setup, vpd, trim, stop_ns, cosim):
 
 def default_trim(setup):
     """Trim code chosen at 27 C for the corner's process, as the fine-span row has it."""
+    progress(f"trim search at 27 C for the {setup.process} process")
     code, _, _ = trim.search(setup, trim.at_temperature(setup.header, 27.0))
     return code
 
@@ -131,11 +161,10 @@ def held(setup, vpd, trim, cosim, tag):
 
 def place(setup, vin, trim, cosim):
     """Pixel level that puts VS at vin after sampling, by secant steps on short runs."""
-    if vin >= VCL:
-        return setup.vdd
-    vpd = min(max(setup.vdd - (VCL - vin) / PATH_GAIN, 0.3), setup.vdd)
+    vpd = min(max(setup.vdd - (VCL - vin) / PATH_GAIN, 0.0), setup.vdd + VPD_ABOVE)
     seen = []
     for step in range(6):
+        progress(f"placement run {step + 1}, pixel level {vpd:.5f} V")
         vs = held(setup, vpd, trim, cosim, f"place{step}")
         seen.append((vpd, vs))
         if abs(vs - vin) < 0.1 * LSB:
@@ -146,16 +175,16 @@ def place(setup, vin, trim, cosim):
             slope = PATH_GAIN
         if slope <= 0:
             raise spice_run.SpiceError(f"VS does not follow the pixel level (slope {slope:.3f})")
-        vpd = min(max(vpd + (vin - vs) / slope, 0.0), setup.vdd)
+        vpd = min(max(vpd + (vin - vs) / slope, 0.0), setup.vdd + VPD_ABOVE)
     raise spice_run.SpiceError(f"VS could not be placed at {vin:.4f} V: last {seen[-1][1]:.5f} V")
 
 
 def convert(setup, vin, trim, cosim, dark=False):
     vpd = setup.vdd if dark else place(setup, vin, trim, cosim)
-    started = time.process_time()
     wall = time.time()
+    progress(f"conversion at {setup.name}, pixel level {vpd:.5f} V, trim code {trim}")
     found = spice_run.run(deck(setup, vpd, trim, STOP_NS, cosim), setup.dir, "conversion")
-    names = ["vin_held", "valid_v"] + [f"i_{s}" for s in SUPPLIES] + [f"d{i}_v" for i in range(10)] + \
+    names = ["vin_held", "vs_az", "vr_az", "valid_v"] + [f"i_{s}" for s in SUPPLIES] + [f"d{i}_v" for i in range(10)] + \
         [f"dc{i}_v" for i in range(5)] + [f"df{i}_v" for i in range(6)]
     spice_run.need(found, names, "conversion")
     if found["valid_v"] < setup.vdd / 2:
@@ -166,6 +195,10 @@ def convert(setup, vin, trim, cosim, dark=False):
     if d != correct(dc, df):
         raise spice_run.SpiceError(f"logic gave D = {d} from Dc = {dc}, Df = {df}")
     vin_held = found["vin_held"]
+    if not dark and abs(vin_held - vin) > PLACE_LSB * LSB:
+        raise spice_run.SpiceError(
+            f"the held level {vin_held:.5f} V landed {(vin_held - vin) / LSB:+.2f} LSB from vin {vin:.5f} V, "
+            f"more than {PLACE_LSB} LSB")
     return {
         "dc": dc,
         "df": df,
@@ -173,6 +206,7 @@ def convert(setup, vin, trim, cosim, dark=False):
         "vin_held": vin_held,
         "placed_lsb": (vin_held - vin) / LSB,
         "code_error": code_error(d, vin_held),
+        "az_residual_lsb": (found["vs_az"] - found["vr_az"]) / LSB,
         "supply_ua": -found["i_vdd"] * 1e6,
         "analog_uw": analog_power(found, setup.vdd) * 1e6,
         "wall_s": time.time() - wall,
@@ -208,7 +242,7 @@ def main(argv=None):
         return 1
     for name in ("trim_code", "dc", "df", "d"):
         print(f"{name} = {result[name]}")
-    names = ["vin_held", "code_error", "supply_ua", "analog_uw", "wall_s"]
+    names = ["vin_held", "code_error", "az_residual_lsb", "supply_ua", "analog_uw", "wall_s"]
     if not args.dark:
         names.insert(1, "placed_lsb")
     for name in names:

@@ -1,5 +1,6 @@
 whole column ADC, one conversion, control logic co-simulated in Icarus
-* benches/conversion.py adds the parameters vpd (the pixel's signal level) and trim (code),
+* benches/conversion.py adds the parameters vpd (the pixel's signal level), trim (code) and ttx
+* (the transfer pulse's length),
 * the model card illstair_logic of the compiled logic with the corner's clock-to-output delay,
 * and the analysis
 
@@ -75,7 +76,7 @@ acode
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 
 * pixel, on its own supply so that the ADC's power is read alone
-xpixel pix rst_pix tx_pix vpd vpix 0 pixel
+xpixel pix rst_pix tx_pix vpd vpix 0 pixel ttx={ttx}
 
 * the ADC and the bank it drives
 xadc vrl vrh vfl vfh vcl pix rampc rampf vs vr out

@@ -1,16 +1,19 @@
 * 4T pixel and its column load, a bench model
-* the photodiode is a bench level VPD that the transfer gate passes onto the floating diffusion;
-* VPD at or above the reset level is a dark pixel
+* the pinned photodiode gives up its charge while TX is high, as a current out of the floating
+* diffusion; VPD is the level that charge takes the diffusion's 20 fF to from VDD, so VPD
+* equal to VDD is a dark pixel. TTX is the length of the transfer pulse. A level above VDD gives
+* charge of the other sign, so that a bench can place VS above dark, in the range kept for the
+* clamp's pedestal.
 
-.subckt pixel PIX RST TX VPD VDD VSS
+.subckt pixel PIX RST TX VPD VDD VSS ttx=100n
 * reset to VDD through a pmos, so that the follower swings about 0.9 V
 xrstinv rstb RST VDD VSS pixel_inv
 xmrst fd rstb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* transfer gate, both polarities so that every signal level settles in the window
-xtxinv txb TX VDD VSS pixel_inv
-xmtxn fd TX VPD VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtxp fd txb VPD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* transfer: an nmos gate over the diffusion's edge couples TX in and out again, and the
+* photodiode's charge leaves the diffusion while TX is high
+xmtx fd TX fd VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+bpd fd VSS i={20f/ttx}*(v(VDD,VSS)-v(VPD,VSS))*min(max(v(TX,VSS)/v(VDD,VSS),0),1)
 * floating diffusion, large against the follower's gate so that it holds after transfer
 cfd fd VSS 20f
 

@@ -1,29 +1,37 @@
 .subckt sampler PIX VS VCL SHS CLP VDD VSS
-* switch drive
+* sample drive: shsb turns the pmos off, shsd the nmos one stage later, shsdb the nmos dummy on
+* a stage after that, so that each dummy turns on only once its switch is off
 xs1p shsb SHS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum driver
 xs1n shsb SHS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum driver
 xs2p shsd shsb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum driver
 xs2n shsd shsb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum driver
+xs3p shsdb shsd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nmos dummy drive
+xs3n shsdb shsd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nmos dummy drive
+
+* clamp drive
 xc1p clpb CLP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum driver
 xc1n clpb CLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum driver
 
 * sample switch, lvt for the mid-rail pixel levels at ss_m20
-xsn PIX shsd pa VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ron well below the pixel's
-xsp PIX shsb pa VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ covers the reset level
+xsn PIX shsd pa VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ carries the low pixel levels
+xsp PIX shsb pa VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ carries the reset level; under 3 kohm into ch
 
-* half-size dummies on the held side, driven oppositely
-xdn pa shsb pa VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xsn channel charge
-xdp pa shsd pa VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xsp channel charge
+* half-size dummies on the held side, each turned on after its switch is off
+xdn pa shsdb pa VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xsn channel charge
+xdp pa shsd pa VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xsp channel charge
 
 * hold on the pixel side: stiffens vs without lowering the gain
 xch pa VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pf, stiffens vs against the kick
 xc1 VS pa sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pf, gain near 0.99 against the vs load
 
-* clamp, pmos only: vcl sits 0.3 v below the lowest vdd
-xcl VS clpb VCL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small pedestal
+* clamp, pmos lvt: vcl sits 0.3 v below the lowest vdd, where a regular pmos hardly conducts;
+* about 2 kohm on the 2.3 pf of vs, so that vs follows the pixel line's slow tail within
+* 0.1 lsb when the auto-zero releases
+xcl VS clpb VCL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 ns on vs at ss_m20
 
 cw_shsb shsb VSS 1f $ wire
 cw_shsd shsd VSS 1f $ wire
+cw_shsdb shsdb VSS 1f $ wire
 cw_clpb clpb VSS 1f $ wire
 cw_pa pa VSS 3f $ wire
 cw_vs VS VSS 3f $ wire

@@ -21,20 +21,22 @@ module illstair_ctrl (
 );
 
   // phase lengths in clock cycles
-  localparam int SampleCycles = 24;
+  localparam int SampleCycles = 40;
   localparam int CoarseCycles = 32;
   localparam int TransCycles  = 8;
   localparam int FineCycles   = 64;
   localparam int EndCycles    = 8;
 
-  // sample phase strobes, cycle numbers within the phase
-  localparam int RstPixOff = 6;
-  localparam int Az1Off    = 10;
-  localparam int Az2Off    = 11;
-  localparam int ClpOff    = 12;
-  localparam int TxOn      = 13;
-  localparam int TxOff     = 18;
-  localparam int ShsOff    = 21;
+  // sample phase strobes, cycle numbers within the phase. The auto-zero releases 18 cycles
+  // after the pixel's reset, once its line and the clamped VS have settled to 0.1 LSB, because
+  // whatever VS - VR is at that release stays the comparator's zero for the whole conversion.
+  localparam int RstPixOff = 8;
+  localparam int Az1Off    = 26;
+  localparam int Az2Off    = 27;
+  localparam int ClpOff    = 28;
+  localparam int TxOn      = 29;
+  localparam int TxOff     = 34;
+  localparam int ShsOff    = 38;
 
   // end phase events
   localparam int FineRest  = 2;

@@ -24,6 +24,36 @@ follower sits in its own p-well (body to source), as a pixel follower on an isol
 line slewed its source dragged the diffusion with it and the line never settled. Fix: a 1 um by
 0.35 um follower on a 10 fF diffusion and a 10 uA column load.
 
+**The reset level still moved when the auto-zero released, and dark read 1019.** In the
+conversions of commit 471a6fd the first auto-zero released 80 ns after the pixel's reset, while
+the column line was still settling from the reset switch's feedthrough (+32 mV on the diffusion)
+and the minimum-size clamp was pulling VS back with a time constant of about 40 ns: VS − VR was
++4.8 mV at the first release at tt (run by hand on that commit with the waveforms of VS, the
+line and the diffusion saved). The transfer gate, both polarities, then pulled a dark diffusion
+from 1.83 V to the photodiode's 1.80 V and threw +61 mV back as it opened. Fix, in three parts:
+- the photodiode is a charge that leaves the diffusion while TX is high, and the transfer gate
+  is a gate over the diffusion's edge whose feedthrough returns as it closes, as in a pinned 4T
+  pixel, so that dark transfers nothing;
+- the clamp is a PMOS LVT of 4/0.35 um (about 2 kohm), and the sample switch 3 and 6 um wide,
+  under 3 kohm into CH;
+- the sample phase is 40 cycles, and the auto-zero releases 18 cycles (360 ns) after the reset.
+With a minimum clamp VS still sat 0.18 mV (regular PMOS) to 0.47 mV (LVT, 0.42 um) below VCL at
+the first release at ss_m20, because the diffusion droops slowly after its reset and the line
+follows; the 4/0.35 um clamp leaves 0.05 mV (sample-phase runs by hand of the working tree). The
+VS − VR left at the release is then the coarse buffer's own offset at T(31), which enters every
+held level as well, so that only its change over the held range reaches the code.
+
+**Column offset moved with the sampler's devices.** A half-size clamp dummy, and a clamp of 1 or
+0.42 um, each changed column_offset's worst sigma of 20 samples between 0.98 and 1.22 mV, while
+the comparator was unchanged (column_offset at every corner and level, runs by hand). No
+mechanism was found: the offset is read as VR − VS at the trip and a VS step after the
+auto-zero does not enter it, and the figure moves even with devices that carry no signal,
+because each device added or removed changes the mismatch draws of the fixed seed. The
+comparator's own sigma is therefore near 0.8 to 1.0 mV rather than the 0.63 mV of the first
+run. The clamp has no dummy (its pedestal falls on VS after the auto-zero and only shifts dark);
+the row is met at every point with it (0.98 mV worst, ff_85, 0.45 V). The margin is small, and the
+comparator's offset belongs with the two-stage redesign.
+
 ## Whole-circuit bench
 
 **Every block inside the ADC sat unpowered in the first whole-circuit run.** The ramp buffers'
@@ -98,6 +128,32 @@ fine_span missed at every corner. Fix: NMOS and PMOS switches of equal gate area
 within 0.4 LSB. The dummies were then sized from runs at five held levels to 6.4/0.15 and
 1.84/0.5 um (just under half), which keeps the held step within 0.4 LSB at every corner.
 
+**Two stages, first attempt (open, not adopted).** The specification names a two-stage
+comparator, and the cell in cells/ is still the earlier chain of a first stage, three
+resistor-loaded stages and a differential-to-single-ended stage. A two-stage version was
+built and run by hand at every corner (comparator, comparator_noise, column_offset and column
+benches with the clock added): the auto-zeroed PMOS LVT first stage as here, output offset
+stored on 400 fF at the inputs of a StrongARM latch (NMOS LVT 8/1 um inputs, 4/0.5 um
+cross-coupled NMOS) strobed from CLK through 200 kohm into 40 fF, so that it regenerates from
+about 4 ns after the falling edge to about 4 ns after the next rising edge, and a NOR set-reset
+latch behind equal inverters (a NAND latch gave 3.8 mV of hysteresis through its state-dependent
+load). It decided 0.010 to 0.018 LSB on the staircase with 3.0 ns or more of setup and drew
+about 130 uW at tt. It was not adopted because two locked rows that the chain meets missed:
+- column_offset at tt: sigma 1.28, 0.84 and 0.77 mV at 0.45, 0.9125 and 1.39 V. The latch's own
+  offset (sigma 2.4 mV alone) is divided only by the first stage's gain, 3.1 to 4.5. With
+  resistor loads that gain is bounded by the pair's gm/Id (11 to 14) times the drop the loads may
+  take while the drains stay below the pair's source at the lowest gate level; NMOS diode loads
+  with an equal cross-coupled pair beside 29 kohm freed 0.1 V but not the gain, because larger
+  loads slowed the staircase (0.25 LSB at ss_85 with 46 kohm).
+- comparator_noise: 370 to 400 uV at ss_85 and ff_85 with resistor loads alone, 139 to 284 uV with
+  the diode and cross-coupled load.
+- comparator_kick: the latch's precharge lifts its tail node, and its inputs and the first
+  stage's outputs move by about 0.26 V every cycle; through the pair's gate-drain capacitance and
+  the kick-cancelling capacitors this reaches VS and VR as 1 to 5 mV, depending on the state.
+The next attempt needs a first stage with more gain at the same time constant (more current or
+less output capacitance), a latch whose tail node stays low through the precharge, and
+neutralisation from the latch's inner nodes.
+
 ## Ramp DACs
 
 **No dead time between hold and taps.** A plain inverter moves a tap gate about 0.1 ns after the
@@ -132,7 +188,7 @@ Waveforms of the tt conversion showed two causes.
   alpha rises to about 0.956 and the fine references were re-centred on it (0.8451 and 0.9789 V),
   the held step falls to within 0.25 LSB at tt and ff_85.
 
-**Boundary codes 1.5 LSB low at 1.167 and 1.169 V (open).** After the bank model and CJ changes
+**Boundary codes 1.5 LSB low at 1.167 and 1.169 V (fixed since).** After the bank model and CJ changes
 the tt conversions read 254, 256, 511, 765 and 767 for 0.655, 0.657, 0.9125, 1.167 and 1.169 V
 (code errors 0.5, 0.5, 1.0, 1.5 and 1.5 LSB). At 1.167 V the held level was within 0.4 mV of
 T(23) and VS within 0.5 mV of where it was sampled, but in the fine phase the comparator let
@@ -143,7 +199,41 @@ the fine ramp, which its staircase bench does not reproduce. Attempts recorded: 
 (4.5 LSB), the bank model and CJ change (1.5 LSB). The next step is a comparator bench that
 replays the fine phase with VR floating on CJ, and more first-stage current or headroom at the
 top of the range. The boundary row stays in signoff/pending with its figure; midscale is met at
-tt (1.0 LSB) and missed at ss_m20 (11), ss_85 (6) and ff_85 (17 LSB) in the CI run of commit 471a6fd; those causes have not been traced yet.
+tt (1.0 LSB) and missed at ss_m20 (11), ss_85 (6) and ff_85 (17 LSB) in the CI run of commit 471a6fd.
+The later reading of those waveforms found the main cause elsewhere: the comparator's zero was
+VS − VR at the auto-zero release, taken while VS was still moving, and the comparator's lag was
+only 1 to 2 mV of it. The third attempt repaired the sample phase (pixel bench model above) and
+then the held level (below).
+
+**Held level 1.0 mV low when the bank opened on the same step.** With the sample phase repaired,
+the tt conversions read one code high (256 for 0.655 V, 768 for 1.167 V). Waveforms of the
+0.655 V conversion showed VR held at T(7) − 1.36 mV: RAMPC sat 0.39 mV below its tap, and VR fell
+a further 1.0 mV as the hold opened, against a step of +0.12 mV when the bank's holds stayed
+closed (benches/held_level.sp, run by hand at tt). Cause: the nine bank cells and the column's
+own switch open together, and their NMOS gate and channel charge, about 11 fC a column, lands
+on a ramp pair whose common mode has only about 2 pF to ground, because the 9 pF CJ array floats
+between RAMPC and RAMPF. Both ramps and VR swung by up to 69 mV within 0.3 ns, while the column's
+switch was still closing, so the switch's charge split unevenly. Attempts: a slower first hold
+inverter (L = 0.6 um) made it worse (−1.27 mV); a half-width NMOS switch halved it (−0.55 mV)
+but costs on-resistance; a ramp-side NMOS dummy gated by HOLD itself, which takes up charge as
+the switch turns off, cancels it. At 6.4 um it overshot to +2.06 mV, and 2 um left +0.05 mV at
+T(7) and T(23). At ss the held level above 1.0 V then lagged RAMPC by 2.6 to 3.6 mV at the hold
+instant, because the 4/0.5 um PMOS is the only conducting device there at 1.7 V; an 8/0.5 um
+PMOS brings that within 0.3 mV, and its dummy was set to 3.84 um from runs of 3.68 and 4 um at
+T(23) and T(30) (+0.29 and −0.20 LSB at T(23)). The held-level row (held_level, five levels,
+every corner) keeps this in view.
+
+**A column opening alone now steps high (open).** The ramp-side dummy is sized for the bank
+opening together, the case the whole-circuit rows run. A column whose hold opens alone, with the
+bank's holds kept closed, steps +0.15 to +0.2 LSB at T(7) and T(30) (held_level bench run by hand
+at tt), and the column bench's hold_pedestal, whose RAMPC is a stiff 100 ohm source with none of
+the bank's capacitance, reads +0.64 LSB at tt and +0.90 LSB at ff_85. The held level therefore
+depends on how many columns trip on the same step, by about 0.2 LSB on the real ramps.
+
+**Sample switch dummies turned on before their switches were off.** The NMOS dummy was gated by
+shsb, one inverter from SHS, and turned on while its switch, two inverters away, still
+conducted. Fix: a third inverter gates the NMOS dummy, so that each dummy turns on a stage after
+its own switch turns off, as in coarse_hold.
 
 ## CPU time and CI
 
