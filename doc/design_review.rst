@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice before and while the circuits were designed. The first review
 (R1 to R10) worked concrete cases through the plan at its worst corners; the second (S1 to S4)
-read the plan and the specification again. Each row gives the failing case, its severity, the fix,
+read the plan and the specification again. A third (L1 to L8) read the first whole-circuit
+landing and the waveforms of its conversions. Each row gives the failing case, its severity, the fix,
 and the test or run that covers it with its result now. Results name the run that made them; a
 row marked pending stands in signoff/pending with its reason.
 
@@ -104,3 +105,51 @@ row marked pending stands in signoff/pending with its reason.
      - Medium
      - The trim bench measures the span at Dc = 0, 16 and 31 with one code and reports the worst.
      - Row fine_span. Met: the spans at Dc = 0, 16 and 31 agree within 0.25 LSB at every corner after the hold switch was rebalanced, CI run of commit 471a6fd.
+   * - L1
+     - The first auto-zero released 80 ns after the pixel's reset while VS still moved, and that
+       VS − VR became the comparator's zero: midscale 11 and 17 LSB at ss_m20 and ff_85,
+       1.5 LSB at 1.167 V, dark at 1.423 V.
+     - High
+     - Charge-transfer pixel bench model; PMOS LVT clamp of 4/0.35 um; a 40-cycle sample phase
+       whose auto-zero releases 18 cycles after the reset.
+     - Rows boundary and midscale; the conversion bench prints az_residual_lsb. RESULT_L1
+   * - L2
+     - The coarse-hold switch was sized at 0.912 V; above mid-rail at ss_m20 VR lagged RAMPC by
+       2.4 to 4.6 mV.
+     - High
+     - PMOS switch 8/0.5 um for the held levels above 1.0 V; a ramp-side dummy on HOLD for the
+       bank opening on the same step.
+     - Row held_level (T(1), T(7), T(16), T(23), T(30), every corner, the bank in place). RESULT_L2
+   * - L3
+     - The coarse buffer's offset enters every held level, 0.1 to 0.7 mV against 0.10 LSB.
+     - Medium
+     - Not fixed yet.
+     - held_level prints buffer_lsb beside each held level. RESULT_L3
+   * - L4
+     - The comparator had five amplifying stages where the specification names two.
+     - High
+     - Two two-stage attempts (auto-zeroed first stage and a StrongARM latch); neither adopted.
+     - Open, under comparator_two_stage in signoff/pending; the attempts are in doc/design_notes.md.
+   * - L5
+     - A held level that could not be placed was converted and reported as if placed.
+     - Medium
+     - The conversion stops with an error past 0.25 LSB; a pixel level above VDD reaches the
+       held levels above dark.
+     - conversion bench. RESULT_L5
+   * - L6
+     - Benches stepped the tap lines faster than the circuit does.
+     - Medium
+     - held_level drives the coarse hold from both DAC cells and both buffers with bridge-like
+       select edges; the buffer and comparator benches are not changed yet.
+     - Open for coarse_settling and comparator_resolution.
+   * - L7
+     - The sampler's dummies turned on before their switches were off; the fine-phase kick on a
+       floating VR is measured nowhere.
+     - Medium
+     - A third inverter gates the NMOS dummy; the fine-phase replay bench is not built yet.
+     - Row comparator_kick. RESULT_L7
+   * - L8
+     - The buffer's input-pair handover falls inside the fine taps at ss_m20.
+     - Medium
+     - Not fixed yet.
+     - Open; the DC sweep with mismatch samples is not run yet.
