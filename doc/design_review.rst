@@ -21,20 +21,20 @@ row marked pending stands in signoff/pending with its reason.
      - Clamped at VRH, a dark pixel converts to 1023 and the clamp pedestal clips the black level.
      - High
      - Clamp and auto-zero at T(31) = 1.392 V; dark reads about 992.
-     - ``make sim`` dark conversion. Dark at tt read 1019, not about 992: the bench pixel's line was still rising when the clamp released (doc/design_notes.md, run by hand). Open.
+     - ``make sim`` dark conversion. Dark at tt read 993 with VS at 1.394 V (run by hand on commit f5e1213), after the sample phase was repaired (L1); the dark_code row at every corner is not added yet.
    * - R2
      - Both comparator inputs are AC-coupled and follow the held level, so the gates sit up to
        0.87 V below their auto-zero level; an NMOS pair leaves saturation.
      - High
      - PMOS LVT input pair auto-zeroed to a replica bias, output-offset storage into the later
        stages, PMOS auto-zero switches that stay off below ground.
-     - Rows comparator_noise and column_offset at held levels 0.45, 0.9125 and 1.39 V. Met at every corner and all three levels: noise 271 uV worst (ff_85), offset sigma 0.633 mV (tt), CI run of commit 471a6fd.
+     - Rows comparator_noise and column_offset at held levels 0.45, 0.9125 and 1.39 V. Met: noise 271 uV worst (ff_85), offset sigma 0.779 mV (tt), CI run of commit 5293f3e.
    * - R3
      - The fine span measured over 63 steps reads 63 LSB, and a uniform trim step of 1.33 % leaves
        0.43 LSB.
      - High
      - Span = (64/63)·(VR(63) − VR(0)); segmented trim map with fine steps over the central range.
-     - Row fine_span; the trim bench prints the code and residual. Met: 63.63 to 63.89 LSB after trim, codes 7 to 9, residual at most 0.25 LSB, CI run of commit 471a6fd.
+     - Row fine_span; the trim bench prints the code and residual. Met: 63.47 to 63.68 LSB after trim, codes 8 to 10, CI run of commit 5293f3e.
    * - R4
      - The old tap's break kicks VR before the hold opens; absolute windows cannot be kept through
        standard cells; with Dc = 0 the ramps race the hold.
@@ -42,37 +42,37 @@ row marked pending stands in signoff/pending with its reason.
      - Relative order: tap drivers delayed so that both DACs move at least 0.5 ns after the hold
        switch is off; no ramp moves on the edge that reads the last coarse decision; bridges take
        the corner's clock-to-output delay.
-     - Row dac_timing; a Dc = 0 conversion. dac_timing met, 0.82 ns worst (ff_85), CI run of commit 471a6fd; a Dc = 0 conversion at tt read 10 for 0.410 V, code error 0.49 LSB (run by hand).
+     - Row dac_timing; a Dc = 0 conversion. dac_timing met, 0.78 ns worst (ff_85), CI run of commit 5293f3e; a Dc = 0 conversion at tt read 10 for 0.410 V, code error 0.49 LSB (run by hand).
    * - R5
      - The bank's CJ array couples RAMPC and RAMPF, so a grounded 10 pF bench misses about
        0.7 LSB.
      - Medium
      - Bank model (CJ array through a lumped bank hold switch) in every whole-circuit bench.
-     - Rows boundary and midscale run with the bank model. The bank model is in the conversion bench; boundary and midscale are open (see there), CI run of commit 471a6fd.
+     - Rows boundary and midscale run with the bank model. The bank model is in the conversion bench; boundary and midscale are met (see R8 and L1), CI run of commit 5293f3e.
    * - R6
      - A two-pole loop at 45 MHz leaves about 2 LSB of a 32 LSB coarse step at the hold instant.
      - High
      - Whole coarse path sized by its settling envelope.
-     - Row coarse_settling at four levels and every corner. Open: coarse_settling 0.39 LSB at ss_85 and 1.168 V with the bank built from hold cells, CI run of commit 471a6fd.
+     - Row coarse_settling at four levels and every corner. Open: coarse_settling 0.21 LSB at ss_85 and 1.168 V with the bank built from hold cells, CI run of commit 5293f3e.
    * - R7
      - Regular-Vt switches are nearly dead at 0.91 V and ss_m20; wide switches load VR and lower
        alpha.
      - High
      - LVT transmission gates sized at ss_m20; CJ of 605 fF; the fine reference span set from the
        sized alpha.
-     - Rows hold_on_resistance (ss_m20) and hold_droop (ff_85). Met: 1.29 kohm at ss_m20, droop 0.007 LSB at ff_85, CI run of commit 471a6fd.
+     - Rows hold_on_resistance (ss_m20) and hold_droop (ff_85). Met: 1.17 kohm at ss_m20, droop 0.007 LSB at ff_85, CI run of commit 5293f3e.
    * - R8
      - The code-error budget split 0.5 LSB and left out the trim residual.
      - Medium
      - Analog errors budgeted at 0.70 LSB against the 0.75 LSB that a placement within 0.25 LSB
        leaves.
-     - Row boundary. Open: 0.5, 0.5, 1.51 and 1.5 LSB at tt; the fine-phase comparator speed at high levels is the cause found so far, CI run of commit 471a6fd.
+     - Row boundary. Met: 0.48, 0.48, 0.51 and 0.50 LSB at tt, CI run of commit 5293f3e, once the sample phase (L1) and the held level (L2) were repaired.
    * - R9
      - With 40 uA and 3.5 ns the comparator's gain grows by only 85, so each fine transition
        shifts 0.6 LSB.
      - Medium
      - Fine buffer settles in about 8 ns, leaving 10 ns; four resistor-loaded stages.
-     - Row comparator_resolution. comparator_resolution met, 0.074 LSB worst (ss_85), CI run of commit 471a6fd; the whole-circuit runs show the comparator slower in the fine phase than on the staircase bench, which stays open under boundary.
+     - Row comparator_resolution. comparator_resolution met, 0.074 LSB worst (ss_85), CI run of commit 5293f3e; the slow fine-phase decisions first blamed on the comparator came from its auto-zero (L1).
    * - R10
      - Seventeen whole-circuit conversions may not fit CI.
      - Medium
@@ -84,7 +84,7 @@ row marked pending stands in signoff/pending with its reason.
        RAMPC − RAMPF.
      - High
      - Buffer bench with both buffers joined by the bank model; stability checked at 19 pF.
-     - Rows coarse_settling (RAMPC − RAMPF) and buffer_margin_joined. buffer_margin_joined met, 49.3 deg (ff_85); coarse_settling open as in R6, CI run of commit 471a6fd.
+     - Rows coarse_settling (RAMPC − RAMPF) and buffer_margin_joined. buffer_margin_joined met, 49.3 deg (ff_85); coarse_settling open as in R6, CI run of commit 5293f3e.
    * - S2
      - A marginal comparator edge sampled by both the hold and the Dc registers can split and
        lose 32 LSB.
@@ -99,12 +99,12 @@ row marked pending stands in signoff/pending with its reason.
      - High
      - vin_held is VS just after the sampler opens, before the coarse ramp; CH on the pixel side
        of C1 stiffens VS, and two small caps cancel the pair's kick.
-     - conversion bench (vin_held) and row comparator_kick. vin_held is read 5 ns before the coarse ramp starts; comparator_kick open, 0.84 LSB at ff_85, CI run of commit 471a6fd.
+     - conversion bench (vin_held) and row comparator_kick. vin_held is read 5 ns before the coarse ramp starts; comparator_kick open, 1.58 LSB at ff_85, CI run of commit 5293f3e.
    * - S4
      - Fine span depends on the held level through the hold dummies, and no level was stated.
      - Medium
      - The trim bench measures the span at Dc = 0, 16 and 31 with one code and reports the worst.
-     - Row fine_span. Met: the spans at Dc = 0, 16 and 31 agree within 0.25 LSB at every corner after the hold switch was rebalanced, CI run of commit 471a6fd.
+     - Row fine_span. Met: the spans at Dc = 0, 16 and 31 gave 63.47 to 63.68 LSB with the 8/0.5 um hold PMOS, CI run of commit 5293f3e; the spread over the three levels was 0.6 LSB at tt in a run by hand.
    * - L1
      - The first auto-zero released 80 ns after the pixel's reset while VS still moved, and that
        VS − VR became the comparator's zero: midscale 11 and 17 LSB at ss_m20 and ff_85,
@@ -112,30 +112,30 @@ row marked pending stands in signoff/pending with its reason.
      - High
      - Charge-transfer pixel bench model; PMOS LVT clamp of 4/0.35 um; a 40-cycle sample phase
        whose auto-zero releases 18 cycles after the reset.
-     - Rows boundary and midscale; the conversion bench prints az_residual_lsb. RESULT_L1
+     - Rows boundary and midscale; the conversion bench prints az_residual_lsb. Boundary met, 0.48 to 0.51 LSB at tt; midscale met, 1.00 LSB worst (ss_85), CI run of commit 5293f3e. az_residual_lsb reads 0.17 to 0.41 LSB, the coarse buffer's offset at T(31); the rows az_residual and dark_code are not added yet (open). A dark pixel read 993 at tt (run by hand on commit f5e1213).
    * - L2
      - The coarse-hold switch was sized at 0.912 V; above mid-rail at ss_m20 VR lagged RAMPC by
        2.4 to 4.6 mV.
      - High
      - PMOS switch 8/0.5 um for the held levels above 1.0 V; a ramp-side dummy on HOLD for the
        bank opening on the same step.
-     - Row held_level (T(1), T(7), T(16), T(23), T(30), every corner, the bank in place). RESULT_L2
+     - Row held_level (T(1), T(7), T(16), T(23), T(30), every corner, the bank in place). Met at tt, ss_m20 and ss_85 (−0.27 to +0.26 LSB); open at ff_85 (−0.43 LSB at T(16), +0.40 at T(30)), CI run of commit 5293f3e. A lone column steps +0.15 to +0.2 LSB more (held_level with the bank's holds closed, run by hand), and hold_pedestal is open.
    * - L3
      - The coarse buffer's offset enters every held level, 0.1 to 0.7 mV against 0.10 LSB.
      - Medium
      - Not fixed yet.
-     - held_level prints buffer_lsb beside each held level. RESULT_L3
+     - held_level prints buffer_lsb beside each held level. Open: the buffer's offset reads −0.13 to −0.92 LSB (the worst at ff_85, T(1)), runs by hand of held_level on commit f5e1213.
    * - L4
      - The comparator had five amplifying stages where the specification names two.
      - High
-     - Two two-stage attempts (auto-zeroed first stage and a StrongARM latch); neither adopted.
+     - Three two-stage attempts (auto-zeroed first stage and a StrongARM latch); none adopted.
      - Open, under comparator_two_stage in signoff/pending; the attempts are in doc/design_notes.md.
    * - L5
      - A held level that could not be placed was converted and reported as if placed.
      - Medium
      - The conversion stops with an error past 0.25 LSB; a pixel level above VDD reaches the
        held levels above dark.
-     - conversion bench. RESULT_L5
+     - conversion bench. A held level of 1.420 V, above dark, was placed within 0.01 LSB and read 1019, code error 0.51 LSB (run by hand at tt on commit f5e1213).
    * - L6
      - Benches stepped the tap lines faster than the circuit does.
      - Medium
@@ -147,7 +147,7 @@ row marked pending stands in signoff/pending with its reason.
        floating VR is measured nowhere.
      - Medium
      - A third inverter gates the NMOS dummy; the fine-phase replay bench is not built yet.
-     - Row comparator_kick. RESULT_L7
+     - Row comparator_kick. Open: 1.58 LSB at ff_85, −0.99 of it from the larger sample switch, CI run of commit 5293f3e; the run at three levels and the fine-phase replay are not built yet.
    * - L8
      - The buffer's input-pair handover falls inside the fine taps at ss_m20.
      - Medium

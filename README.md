@@ -21,41 +21,45 @@ output, 1 LSB = 1.0 mV.
 ## Results
 
 Every figure below is from the schematic (transistor netlists with junction areas and estimated
-wire loads, no layout extracted yet), from the CI run of commit 471a6fd on a clean clone
-(`bash .ci/run`, `signoff run signoff/illstair.toml`, 1341 s on 8 cores), which ended SIGNOFF OPEN.
-No figure comes from the model, which is not built yet. Rows in signoff/pending are marked open.
+wire loads, no layout extracted yet), from the CI run of commit 5293f3e on a clean clone
+(`bash .ci/run`, `signoff run signoff/illstair.toml`, 2189 s on 8 cores), which ended
+SIGNOFF OPEN. No figure comes from the model, which is not built yet. Rows in signoff/pending
+are marked open.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| boundary, code error of four whole-circuit conversions | ≤ 1 LSB | 1.51 LSB (0.5, 0.5, 1.51, 1.5) | tt, 1.167 V | missed, open |
-| midscale, code error at 0.9125 V | ≤ 2 LSB | 17.0 LSB (tt 1.0, ss_m20 11, ss_85 6, ff_85 17) | ff_85 | met at tt only, open |
+| boundary, code error of four whole-circuit conversions | ≤ 1 LSB | 0.51 LSB (0.48, 0.48, 0.51, 0.50) | tt, 1.167 V | met |
+| midscale, code error at 0.9125 V | ≤ 2 LSB | 1.00 LSB (tt 0.98, ss_m20 1.00, ss_85 1.00, ff_85 1.00) | ss_85 | met |
 | fine_settling, 1 LSB into 10 pF to 0.25 LSB | ≤ 16 ns | 4.02 ns | ss_85 | met |
 | fine_phase_margin, 10 pF | ≥ 55° | 62.7° | ff_85 | met |
 | coarse_phase_margin at 0.400 and 1.424 V | ≥ 55° | 64.7° | ff_85, 1.424 V | met |
 | comparator_noise, .noise estimate with auto-zero kT/C | ≤ 350 µV | 271 µV | ff_85, 1.39 V | met |
-| column_offset, sigma of 20 mismatch samples | ≤ 1 mV | 0.633 mV | tt, 0.45 V | met |
-| fine_span after trim, worst of Dc = 0, 16, 31 | 63.25 to 64.75 LSB | 63.63 LSB | ss_85 | met |
+| column_offset, sigma of 20 mismatch samples at tt | ≤ 1 mV | 0.779 mV | tt, 0.45 V | met |
+| fine_span after trim, worst of Dc = 0, 16, 31 | 63.25 to 64.75 LSB | 63.47 LSB (63.47 to 63.68) | ss_85 | met |
 | power, whole conversion | ≤ 4 mW | analog part 3.45 mW; logic not built | tt | open |
 | model_match, model_dnl, logic_bench, logic_reset, flow rows | | not built | | open |
-| dac_timing (project), hold-off to first tap move | ≥ 0.5 ns | 0.82 ns | ff_85 | met |
-| coarse_settling (project), RAMPC − RAMPF at the hold instant | ≤ 0.1 LSB | 0.394 LSB | ss_85, 1.168 V | missed, open |
+| dac_timing (project), hold-off to first tap move | ≥ 0.5 ns | 0.78 ns | ff_85 | met |
+| coarse_settling (project), RAMPC − RAMPF at the hold instant | ≤ 0.1 LSB | 0.21 LSB | ss_85, 1.168 V | missed, open |
 | buffer_margin_joined (project), 19 pF | ≥ 45° | 49.3° | ff_85 | met |
 | comparator_resolution (project), 10 ns on a staircase | ≤ 0.1 LSB | 0.074 LSB | ss_85, 0.45 V | met |
-| hold_on_resistance (project), 0.912 V | ≤ 2 kΩ | 1.29 kΩ | ss_m20 | met |
+| hold_on_resistance (project), 0.912 V | ≤ 2 kΩ | 1.17 kΩ | ss_m20 | met |
 | hold_droop (project), 1.5 µs | ≤ 0.1 LSB | 0.007 LSB | ff_85 | met |
-| hold_pedestal (project), held step at T(1) | ±0.4 LSB | −0.145 LSB | ss_85 | met |
-| comparator_kick (project), VS shift | ±0.75 LSB | 0.838 LSB | ff_85 | missed, open |
+| held_level (project), held VR against RAMPC with the bank opening alongside, T(1) to T(30) | ±0.4 LSB | −0.43 LSB | ff_85, T(16) | missed, open |
+| hold_pedestal (project), a lone column's held step at T(1) on a stiff ramp | ±0.4 LSB | +0.90 LSB | ff_85 | missed, open |
+| comparator_kick (project), VS shift | ±0.75 LSB | 1.58 LSB | ff_85 | missed, open |
 
-The planted fault hold_dummy_full_size (a coarse-hold NMOS dummy drawn the size of the switch)
-is caught by hold_pedestal in the same run. The trim codes chosen at 27 C were 8 (tt), 7 (ss) and
-9 (ff). One whole-circuit conversion, with the trim search and the placement of the held level,
-took 330 to 410 s of one core in that run, and CI's whole run 22 minutes on 8 cores.
+The comparator in cells/ is still a chain of five stages, not the specification's two stages; three
+attempts at the two-stage form missed column_offset or comparator_kick and were not adopted
+(doc/design_notes.md), and the item stays in signoff/pending. The planted fault
+hold_dummy_full_size (a coarse-hold NMOS dummy drawn the size of the switch) is caught by the
+boundary conversions in the same run. The trim codes chosen at 27 C were 9 (tt), 8 (ss) and
+10 (ff). One whole-circuit conversion, with the trim search and the placement of the held level,
+took 345 to 420 s of one core.
 
-Two conversions that the design review names were run by hand at tt on the same circuit
-(doc/design_notes.md): a Dc = 0 conversion of 0.410 V read 10 (code error 0.49 LSB), and a dark
-pixel held VS at 1.423 V and read 1019, not the planned 992. Not run yet: the crossings of the
-specification's ranges outside the four corners for the whole circuit (done for the column blocks
-alone).
+Two conversions were run by hand at tt on commit f5e1213, the same circuit
+(doc/design_notes.md): a dark pixel held VS at 1.394 V and read 993 (planned about 992, code error
+0.59 LSB), and a held level of 1.420 V above dark read 1019 (code error 0.51 LSB). Not run yet:
+the crossings of the specification's ranges outside the four corners for the whole circuit.
 
 ## Use
 

@@ -128,7 +128,7 @@ fine_span missed at every corner. Fix: NMOS and PMOS switches of equal gate area
 within 0.4 LSB. The dummies were then sized from runs at five held levels to 6.4/0.15 and
 1.84/0.5 um (just under half), which keeps the held step within 0.4 LSB at every corner.
 
-**Two stages, first attempt (open, not adopted).** The specification names a two-stage
+**Two stages, three attempts (open, not adopted).** The specification names a two-stage
 comparator, and the cell in cells/ is still the earlier chain of a first stage, three
 resistor-loaded stages and a differential-to-single-ended stage. A two-stage version was
 built and run by hand at every corner (comparator, comparator_noise, column_offset and column
@@ -138,7 +138,7 @@ cross-coupled NMOS) strobed from CLK through 200 kohm into 40 fF, so that it reg
 about 4 ns after the falling edge to about 4 ns after the next rising edge, and a NOR set-reset
 latch behind equal inverters (a NAND latch gave 3.8 mV of hysteresis through its state-dependent
 load). It decided 0.010 to 0.018 LSB on the staircase with 3.0 ns or more of setup and drew
-about 130 uW at tt. It was not adopted because two locked rows that the chain meets missed:
+about 130 uW at tt. The first two attempts were not adopted because locked rows that the chain meets missed:
 - column_offset at tt: sigma 1.28, 0.84 and 0.77 mV at 0.45, 0.9125 and 1.39 V. The latch's own
   offset (sigma 2.4 mV alone) is divided only by the first stage's gain, 3.1 to 4.5. With
   resistor loads that gain is bounded by the pair's gm/Id (11 to 14) times the drop the loads may
@@ -150,9 +150,16 @@ about 130 uW at tt. It was not adopted because two locked rows that the chain me
 - comparator_kick: the latch's precharge lifts its tail node, and its inputs and the first
   stage's outputs move by about 0.26 V every cycle; through the pair's gate-drain capacitance and
   the kick-cancelling capacitors this reaches VS and VR as 1 to 5 mV, depending on the state.
-The next attempt needs a first stage with more gain at the same time constant (more current or
-less output capacitance), a latch whose tail node stays low through the precharge, and
-neutralisation from the latch's inner nodes.
+A third attempt traced the offset's growth at the low level to the first stage's gain, which fell
+10.5 % from the auto-zero level to the 0.45 V trip level (the short pair's output conductance
+doubled as its drop fell from 1.13 to 0.44 V), so that the pair's threshold mismatch was stored
+at one gain and read at another. A 20/0.5 um pair on a 96/2 um tail, with the auto-zero level at
+1.04 V, keeps the gain within 4.5 % over the held range, and column_offset at tt read 0.83, 0.87 and
+0.85 mV. comparator_kick still missed at 11 of 12 points (up to 2.68 LSB at ss_85, 0.45 V), read
+in the same clock phase; the sampler's own opening step (−5.5 to +2.3 LSB over the corners and
+levels) dominates it, and xkp and xkn can only hide part of it at one level. The next attempt
+needs the sampler's charge split made level-independent first, then xkp and xkn resized to the
+pair's own kick.
 
 ## Ramp DACs
 
@@ -237,16 +244,25 @@ its own switch turns off, as in coarse_hold.
 
 ## CPU time and CI
 
-One whole conversion at tt (about 950 devices with the bank model, 2.66 us at reltol = 1e-4,
-one ngspice thread) took 233 s in its first form; with the bank built from hold cells it takes
-about 250 s, and the conversion bench adds the trim search (about 40 s) and two or three
-sample-phase runs of about 50 s each that place the held level, 330 to 410 s in all. CI runs nine
-such benches (four boundary, four midscale, one power) beside the block benches, which is two
-waves on 8 cores: the CI run of commit 471a6fd took 1341 s. The planted circuit fault reruns
-only the column bench (8 s). On a machine of 2 cores the same run would take about three times
-as long, still inside CI's limit.
+One whole conversion at tt (about 950 devices with the bank model, 2.9 us at reltol = 1e-4 with
+the 40-cycle sample phase, one ngspice thread) takes about 200 to 250 s; the conversion bench adds
+the trim search (about 45 s) and two or three sample-phase runs of 60 to 80 s each that place the
+held level, 345 to 420 s in all, and it prints each step with its elapsed time as it starts. CI
+runs nine such benches (four boundary, four midscale, one power) beside the block benches, and
+the planted hold-dummy fault reruns the four boundary conversions, because the column bench's
+hold_pedestal and held_level are open. A clean-clone CI run of commit f5e1213 took 1556 s on
+8 cores before its fault patch was brought up to date, and the run of commit 5293f3e, with the fault's
+four conversions (582 s), took 2189 s. On a machine of 2 cores the run would take about three times as long, inside
+CI's limit.
 
 ## Recorded conversions outside CI
+
+Run by hand on commit f5e1213 (`python3 benches/conversion.py --corner tt --dark` and
+`--vin 1.42`): a dark pixel held VS at 1.3941 V and converted to 993 (Dc = 31, Df = 17), code error
+0.59 LSB, against the planned 992; a held level of 1.420 V, above dark, was placed within
+0.01 LSB and converted to 1019, code error 0.51 LSB.
+
+The runs below are from commit 471a6fd, before the sample phase was repaired.
 
 A dark pixel at tt (`python3 benches/conversion.py --corner tt --dark`, run by hand on commit
 471a6fd plus the documentation changes) held VS at 1.4232 V and converted to 1019 (Dc = 31,
