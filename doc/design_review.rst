@@ -104,7 +104,7 @@ row marked pending stands in signoff/pending with its reason.
      - Fine span depends on the held level through the hold dummies, and no level was stated.
      - Medium
      - The trim bench measures the span at Dc = 0, 16 and 31 with one code and reports the worst.
-     - Row fine_span. Met: the spans at Dc = 0, 16 and 31 gave 63.47 to 63.68 LSB with the 8/0.5 um hold PMOS, CI run of commit 5293f3e; the spread over the three levels was 0.6 LSB at tt in a run by hand.
+     - Row fine_span. Met: the spans at Dc = 0, 16 and 31 gave 63.47 to 63.68 LSB with the 8/0.5 um hold PMOS, CI run of commit 5293f3e.
    * - L1
      - The first auto-zero released 80 ns after the pixel's reset while VS still moved, and that
        VS − VR became the comparator's zero: midscale 11 and 17 LSB at ss_m20 and ff_85,
