@@ -5,8 +5,11 @@ CORNERS := tt ss_m20 ss_85 ff_85
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/illstair_cosim.vvp
+PYTHON_EXE ?= $(PYTHON)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/ramp_buf.mag
 
-.PHONY: all rtl sim convert trim test pytest signoff check-corner clean
+.PHONY: all rtl sim convert trim layout extract layout-png test pytest signoff check-corner clean
 
 all: rtl
 
@@ -31,10 +34,26 @@ convert: rtl check-corner
 trim: check-corner
 	$(PYTHON) benches/trim.py --corner $(CORNER)
 
+# the fine-ramp buffer, drawn from the kit's generators, and its capacitance-only extraction
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ramp_buf.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ramp_buf.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q "^Writing 'ramp_buf'" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+
+extract: $(LAYOUT)
+	signoff extract signoff/ramp_buf.toml
+
+layout-png: doc/ramp_buf_layout.png
+
+doc/ramp_buf_layout.png: $(LAYOUT) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/ramp_buf.gds $@
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -3,7 +3,9 @@
 
 Reads the files that benches/buffer.sp writes with wrdata into the run folder
 and prints settle_ns, settle_005_ns, coarse_residual_lsb, phase_margin and
-phase_margin_19p as "name = number" lines.
+phase_margin_19p as "name = number" lines. Each step record carries a marker
+that falls from 1 to 0 (and rises again) with the select edges, and times are
+counted from those edges.
 """
 
 import os
@@ -18,8 +20,10 @@ LSB = 1.0e-3
 WINDOW = 150e-9
 # the final value is the mean over the last part of the window
 FINAL_SPAN = 10e-9
-# the column holds the coarse level this long after the step starts
-HOLD_INSTANT = 19e-9
+# the column's hold opens on the next clock edge, one period after the select edge
+HOLD_INSTANT = 20e-9
+# select edge marker crossing
+MARK = 0.5
 
 
 class MeasurementError(Exception):
@@ -117,12 +121,12 @@ def step_window(t, v, start):
 
 
 def fine_settling(data, band):
-    """Worse settle time of the fine step down and back up, in seconds."""
-    t, drive, v = data[:, 0], data[:, 1], data[:, 2]
-    downs = edge_times(t, drive, -0.5 * LSB, -1)
-    ups = edge_times(t, drive, -0.5 * LSB, +1)
+    """Worse settle time of the fine step down and back up, from their select edges, in seconds."""
+    t, marker, v = data[:, 0], data[:, 1], data[:, 2]
+    downs = edge_times(t, marker, MARK, -1)
+    ups = edge_times(t, marker, MARK, +1)
     if len(downs) != 1 or len(ups) != 1 or ups[0] <= downs[0]:
-        raise MeasurementError("fine drive: expected one 1 LSB step down, then one up")
+        raise MeasurementError("fine marker: expected one select edge down, then one up")
     times = []
     for start in (downs[0], ups[0]):
         tw, vw, final = step_window(t, v, start)
@@ -131,11 +135,11 @@ def fine_settling(data, band):
 
 
 def coarse_residual(data):
-    """|RAMPC - RAMPF - final| at the hold instant after the 32 LSB step, in LSB."""
-    t, drive, diff = data[:, 0], data[:, 1], data[:, 2]
-    downs = edge_times(t, drive, 16 * LSB, -1)
+    """|VR - RAMPF - final| at the hold instant after the coarse select edge, in LSB."""
+    t, marker, diff = data[:, 0], data[:, 1], data[:, 2]
+    downs = edge_times(t, marker, MARK, -1)
     if len(downs) != 1:
-        raise MeasurementError("coarse drive: expected one 32 LSB step down")
+        raise MeasurementError("coarse marker: expected one select edge")
     start = downs[0]
     _, _, final = step_window(t, diff, start)
     held = np.interp(start + HOLD_INSTANT, t, diff)

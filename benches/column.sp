@@ -4,6 +4,10 @@
 .param vrst=1.25 gain=0.99 vsig={vrst-(vcl_v-vin)/gain}
 vdd vdd 0 {vdd}
 
+* comparator clock: rising edges at 10 ns + 20 ns n, 200 ps edges, through 50 ohm
+vclk clk_s 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
+rclk clk_s clk 50
+
 * on-resistance about 0.912 v, hold switch closed, 10 mv across
 vhold_on hold_on 0 0
 vrc_dc rc_dc 0 0.917
@@ -22,10 +26,12 @@ xh rampc vr rampf hold vdd 0 coarse_hold
 icmp2 vdd ib2 10u
 vaz_off az_off 0 0
 vs2 vs2 0 0.432
-xc2 vs2 vr out2 az_off az_off ib2 vdd 0 comparator
+xc2 vs2 vr out2 az_off az_off clk ib2 vdd 0 comparator
 
 * cj reference: the same capacitor charged by 1 ua
 xcj_ref cj_ref 0 sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+* dc path for the operating point, 0.01 % of the charge over the 100 ns
+rcj_ref cj_ref 0 1g
 icj 0 cj_ref pwl(0 0 10n 0 10.1n 1u 110n 1u 110.1n 0)
 
 * held-vs leakage: vs near 0.44 v, the pixel back at reset after the sampler opens
@@ -35,7 +41,7 @@ vclp2 clp2 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
 vshs2 shs2 0 pwl(0 {vdd} 250n {vdd} 250.2n 0)
 xs2 pix2 vs2h vcl shs2 clp2 vdd 0 sampler
 icmp3 vdd ib3 10u
-xc3 vs2h vr_dc out3 az_off az_off ib3 vdd 0 comparator
+xc3 vs2h vr_dc out3 az_off az_off clk ib3 vdd 0 comparator
 cout3 out3 0 5f
 
 * kick: column from the sampler opening through a trip at vin, on a slow coarse ramp
@@ -44,15 +50,17 @@ rpix pix_s pix 10k
 vaz1 az1 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
 vaz2 az2 0 pwl(0 {vdd} 220n {vdd} 220.2n 0)
 vclp clp 0 pwl(0 {vdd} 240n {vdd} 240.2n 0)
-vshs shs 0 pwl(0 {vdd} 400n {vdd} 400.2n 0)
+* shs opens 0.5 ns after vs is read, 1 ns before a strobe, so that the pixel's settling tail
+* stays out of the switch step
+vshs shs 0 pwl(0 {vdd} 383.5n {vdd} 383.7n 0)
 vhold_k hold_k 0 0
-vrck rck_s 0 pwl(0 {vcl_v} 420n {vcl_v} 500n {vin+10m} 520n {vin+10m} 1520n {vin-10m})
+vrck rck_s 0 pwl(0 {vcl_v} 420n {vcl_v} 500n {vin+20m} 520n {vin+20m} 1520n {vin-20m})
 rrck rck_s rck 100
 vrfk rfk_s 0 0.912
 rrfk rfk_s rfk 100
 xs pix vs vcl shs clp vdd 0 sampler
 xhk rck vrk rfk hold_k vdd 0 coarse_hold
-xc vs vrk out az1 az2 ibias_cmp vdd 0 comparator
+xc vs vrk out az1 az2 clk ibias_cmp vdd 0 comparator
 cout out 0 5f
 cout2 out2 0 5f
 
@@ -68,9 +76,11 @@ meas tran t_hold when v(hold)=$s_half rise=1
 meas tran t_hb when v(xh.hb)=$s_half fall=1
 meas tran t_h when v(xh.h)=$s_half rise=1
 meas tran i_on find i(vvr_dc) at=50n
-meas tran vr_0 find v(vr) at=99n
-meas tran vr_a find v(vr) at=150n
-meas tran vr_b find v(vr) at=1650n
+* the comparator on vr and vs kicks them every clock, so each pair of reads falls at the same
+* phase of clk, 1 ns before a strobe, a whole number of periods apart
+meas tran vr_0 find v(vr) at=83n
+meas tran vr_a find v(vr) at=163n
+meas tran vr_b find v(vr) at=1663n
 meas tran vr_c find v(vr) at=1690n
 meas tran vr_d find v(vr) at=1790n
 meas tran rf_c find v(rampf) at=1690n
@@ -79,10 +89,12 @@ meas tran cj_a find v(cj_ref) at=10n
 meas tran cj_b find v(cj_ref) at=110n
 meas tran vsl_a find v(vs2h) at=270n
 meas tran vsl_b find v(vs2h) at=2510n
-meas tran vs_open find v(vs) at=399n
-meas tran vs_shut find v(vs) at=415n
+meas tran vs_open find v(vs) at=383n
+meas tran vs_shut find v(vs) at=403n
 meas tran t_trip when v(out)=0.9 rise=1 from=520n
-meas tran vs_end find v(vs) at=1560n
+* vs as the strobe that trips sees it, 2.5 ns after the falling edge before out rises
+let t_end = 20n*floor(t_trip/20n) + 2.5n
+meas tran vs_end find v(vs) at=t_end
 let ron = 10m/abs(i_on)
 let t_off = 1e9*(max(t_hb, t_h) - t_hold)
 let step = 1000*(vr_a - vr_0)

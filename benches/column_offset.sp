@@ -9,11 +9,20 @@ vdd vdd 0 {vdd}
 vpix pix_s 0 pwl(0 {vrst} 260n {vrst} 280n {vsig})
 rpix pix_s pix 10k
 
-* control, 200 ps edges: az1, az2, clp released one clock apart, shs opens after the transfer
-vaz1 az1 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
-vaz2 az2 0 pwl(0 {vdd} 220n {vdd} 220.2n 0)
-vclp clp 0 pwl(0 {vdd} 240n {vdd} 240.2n 0)
-vshs shs 0 pwl(0 {vdd} 400n {vdd} 400.2n 0)
+* clock: rising edges at 10 ns + 20 ns n, 200 ps edges, through 50 ohm
+vclk clk_s 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
+rclk clk_s clk 50
+
+* control, 200 ps edges 0.5 ns after a rising edge: az1, az2, clp released one clock apart,
+* shs opens after the transfer
+vaz1 az1_s 0 pwl(0 {vdd} 190.5n {vdd} 190.7n 0)
+raz1 az1_s az1 50
+vaz2 az2_s 0 pwl(0 {vdd} 210.5n {vdd} 210.7n 0)
+raz2 az2_s az2 50
+vclp clp_s 0 pwl(0 {vdd} 230.5n {vdd} 230.7n 0)
+rclp clp_s clp 50
+vshs shs_s 0 pwl(0 {vdd} 390.5n {vdd} 390.7n 0)
+rshs shs_s shs 50
 vhold hold 0 0
 
 * coarse ramp: from T(31) to 5 mV above the held level, then 10 mV over 1 us through it;
@@ -25,7 +34,7 @@ rrf rampf_s rampf 100
 
 xs pix vs vcl shs clp vdd 0 sampler
 xh rampc vr rampf hold vdd 0 coarse_hold
-xc vs vr out az1 az2 ibias_cmp vdd 0 comparator
+xc vs vr out az1 az2 clk ibias_cmp vdd 0 comparator
 cout out 0 5f
 
 .control
@@ -36,9 +45,12 @@ meas tran vs_held find v(vs) at=415n
 alterparam vheld = $&vs_held
 reset
 tran 0.5n 1540n
+* the decision is taken at the strobe 3.6 to 5 ns after a falling edge of clk and out rises 1 to
+* 2 ns later; both inputs are read 2.5 ns after that falling edge, before the latch kicks them
 meas tran t_trip when v(out)=0.9 rise=1 from=520n
-meas tran vr_trip find v(vr) at=t_trip
-meas tran vs_trip find v(vs) at=t_trip
+let t_read = 20n*floor(t_trip/20n) + 2.5n
+meas tran vr_trip find v(vr) at=t_read
+meas tran vs_trip find v(vs) at=t_read
 if t_trip > 520n
   let offset = 1000*(vr_trip - vs_trip)
   echo "offset_mv = $&offset"

@@ -111,14 +111,16 @@ def deck(setup, vpd, trim, stop_ns, cosim):
         [f"df{i}" for i in range(6)]
     at = (stop_ns - 1.0) * 1e-9
     # VS - VR just before the first auto-zero release, which becomes the comparator's zero
-    meas = [f"meas tran vin_held find v(vs) at={HELD_NS * 1e-9:.6e}",
-            f"meas tran vs_az find v(vs) at={(AZ_RELEASE_NS - 0.5) * 1e-9:.6e}",
+    meas = [f"meas tran vs_az find v(vs) at={(AZ_RELEASE_NS - 0.5) * 1e-9:.6e}",
             f"meas tran vr_az find v(vr) at={(AZ_RELEASE_NS - 0.5) * 1e-9:.6e}"]
+    echoes = ['echo "vs_az = $&vs_az"', 'echo "vr_az = $&vr_az"']
+    if stop_ns > HELD_NS:
+        meas.append(f"meas tran vin_held find v(vs) at={HELD_NS * 1e-9:.6e}")
+        echoes.append('echo "vin_held = $&vin_held"')
     if stop_ns >= VALID_NS:
         meas += [f"meas tran {n}_v find v({n}) at={at:.6e}" for n in code_nodes]
         window = f"from={SAMPLE_START_NS * 1e-9:.6e} to={at:.6e}"
         meas += [f"meas tran i_{s} avg i({s}) {window}" for s in SUPPLIES]
-    echoes = [f'echo "vin_held = $&vin_held"', 'echo "vs_az = $&vs_az"', 'echo "vr_az = $&vr_az"']
     if stop_ns >= VALID_NS:
         echoes += [f'echo "{n}_v = $&{n}_v"' for n in code_nodes]
         echoes += [f'echo "i_{s} = $&i_{s}"' for s in SUPPLIES]
@@ -128,7 +130,9 @@ def deck(setup, vpd, trim, stop_ns, cosim):
         ".control",
         "set num_threads=1",
         f"save {saves}",
-        f"tran 0.1n {stop_ns * 1e-9:.6e}",
+        # a 0.5 ns step ceiling in place of the 0.1 ns default; the sample phase's figures agree
+        # to seven digits and the run is a third shorter
+        f"tran 0.1n {stop_ns * 1e-9:.6e} 0 0.5n",
         *meas,
         *echoes,
         ".endc",
@@ -137,7 +141,8 @@ def deck(setup, vpd, trim, stop_ns, cosim):
         title,
         setup.header,
         setup.netlist,
-        ".options reltol=1e-4",
+        # klu cuts the transient by about a third; it would break .noise, which this deck lacks
+        ".options reltol=1e-4 klu",
         f".param vpd={vpd:.6f} trim={trim} ttx={TRANSFER_NS:g}n",
         f'.model illstair_logic d_cosim simulation="ivlng" sim_args=["{cosim}"] delay={tclkq}n',
         rest.replace(".end\n", "").rstrip(),

@@ -89,7 +89,7 @@ xadc vrl vrh vfl vfh vcl pix rampc rampf vs vr out
 + sel_f37 sel_f38 sel_f39 sel_f40 sel_f41 sel_f42 sel_f43 sel_f44 sel_f45 sel_f46 sel_f47 sel_f48
 + sel_f49 sel_f50 sel_f51 sel_f52 sel_f53 sel_f54 sel_f55 sel_f56 sel_f57 sel_f58 sel_f59 sel_f60
 + sel_f61 sel_f62 sel_f63
-+ trim0 trim1 trim2 trim3 shs clp az1 az2 hold ibias_bc ibias_bf ibias_cmp avdd 0
++ trim0 trim1 trim2 trim3 shs clp az1 az2 hold clk ibias_bc ibias_bf ibias_cmp avdd 0
 + illstair
 xbank rampc rampf hold avdd 0 bank
 

@@ -89,7 +89,9 @@ vbank avdd vdd 0
 xbank rampc rampf hold avdd 0 bank
 xh rampc vr rampf hold vdd 0 coarse_hold
 vvs vs 0 {0.416+0.032*co}
-xcmp vs vr out lo lo ibias_cmp vdd 0 comparator
+vclk clk_s 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd})
+rclk clk_s clk 50
+xcmp vs vr out lo lo clk ibias_cmp vdd 0 comparator
 
 .control
 set num_threads=1

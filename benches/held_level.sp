@@ -2,7 +2,7 @@
 * hold cells opening alongside, while the coarse ramp moves on to the next tap
 .include benches/sources.spice
 .include benches/bank.spice
-.param co=16 t1=40n t2=60n tedge=0.25n rsrc=100 tclkq=0.31n
+.param co=16 together=1 t1=40n t2=60n tedge=0.25n rsrc=100 tclkq=0.31n
 
 vdd vdd 0 {vdd}
 vlo lo 0 0
@@ -12,6 +12,9 @@ vhi hi 0 {vdd}
 * tap co+1 -> co at t1, then hold rises and tap co -> co-1 at t2
 vhold hold_s 0 pwl(0 0 {t2+tclkq} 0 {t2+tclkq+tedge} {vdd})
 rhold hold_s hold {rsrc}
+* together=0: a lone column opens while the rest of the bank still tracks
+vbank_hold bank_hold_s 0 pwl(0 0 {t2+tclkq} 0 {t2+tclkq+tedge} {vdd*together})
+rbank_hold bank_hold_s bank_hold {rsrc}
 vsc0 sc0_s 0 pwl(0 {vdd*(0==min(co+1,31))} {t1+tclkq} {vdd*(0==min(co+1,31))} {t1+tclkq+tedge} {vdd*(0==co)} {t2+tclkq} {vdd*(0==co)} {t2+tclkq+tedge} {vdd*(0==co-1)})
 rsc0 sc0_s sc0 {rsrc}
 vsc1 sc1_s 0 pwl(0 {vdd*(1==min(co+1,31))} {t1+tclkq} {vdd*(1==min(co+1,31))} {t1+tclkq+tedge} {vdd*(1==co)} {t2+tclkq} {vdd*(1==co)} {t2+tclkq+tedge} {vdd*(1==co-1)})
@@ -86,10 +89,13 @@ xbf tapf rampf rampf ibias_bf vdd 0 ramp_buf
 * the bank sits on avdd: a node named like the vdd parameter becomes that parameter two subcircuit
 * levels down under the HSPICE-compatible mode, and the bank's cells would float
 vbank avdd vdd 0
-xbank rampc rampf hold avdd 0 bank
+xbank rampc rampf bank_hold avdd 0 bank
 xh rampc vr rampf hold vdd 0 coarse_hold
 vvs vs 0 {0.416+0.032*co}
-xcmp vs vr out lo lo ibias_cmp vdd 0 comparator
+* the logic's clock, rising at t1 and t2; both reads of vr fall 0.5 ns before a rising edge
+vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 9.8n 20n)
+rclk clk_s clk 50
+xcmp vs vr out lo lo clk ibias_cmp vdd 0 comparator
 
 .control
 set num_threads=1

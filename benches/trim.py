@@ -178,7 +178,8 @@ def span_deck(header, netlist, code, held):
               "* avdd: a node named like the vdd parameter becomes it two levels down",
               "vbank avdd vdd 0", "xbank rampc rampf hold avdd 0 bank",
               "xh rampc vr rampf hold vdd 0 coarse_hold",
-              "xcmp vs vr out az1 az2 ibias_cmp vdd 0 comparator",
+              "* the comparator loads vr with its latch held in reset; a running clock would only slow the run",
+              "xcmp vs vr out az1 az2 hi ibias_cmp vdd 0 comparator",
               ".option reltol=1e-5 vntol=1e-9 abstol=1e-13",
               ".control", "set num_threads=1", "save v(vr) v(tapf)",
               f"tran 0.5n {ns(end)} 0 2n"]

@@ -16,9 +16,10 @@ xc1n clpb CLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xsn PIX shsd pa VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ carries the low pixel levels
 xsp PIX shsb pa VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ carries the reset level; under 3 kohm into ch
 
-* half-size dummies on the held side, each turned on after its switch is off
-xdn pa shsdb pa VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xsn channel charge
-xdp pa shsd pa VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xsp channel charge
+* dummies on the held side, each turned on after its switch is off. The pixel side is the
+* weaker one while a switch closes, so 0.8 to 0.9 of each switch's charge lands on pa, not half
+xdn pa shsdb pa VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ most of xsn's charge reaches the held side
+xdp pa shsd pa VDD sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ most of xsp's charge reaches the held side
 
 * hold on the pixel side: stiffens vs without lowering the gain
 xch pa VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pf, stiffens vs against the kick

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before and while the circuits were designed. The first review
 (R1 to R10) worked concrete cases through the plan at its worst corners; the second (S1 to S4)
-read the plan and the specification again. A third (L1 to L8) read the first whole-circuit
+read the plan and the specification again. A third (L1 to L10) read the first whole-circuit
 landing and the waveforms of its conversions. Each row gives the failing case, its severity, the fix,
 and the test or run that covers it with its result now. Results name the run that made them; a
 row marked pending stands in signoff/pending with its reason.
@@ -111,45 +111,69 @@ row marked pending stands in signoff/pending with its reason.
        1.5 LSB at 1.167 V, dark at 1.423 V.
      - High
      - Charge-transfer pixel bench model; PMOS LVT clamp of 4/0.35 um; a 40-cycle sample phase
-       whose auto-zero releases 18 cycles after the reset.
-     - Rows boundary and midscale; the conversion bench prints az_residual_lsb. Boundary met, 0.48 to 0.51 LSB at tt; midscale met, 1.00 LSB worst (ss_85), CI run of commit 5293f3e. az_residual_lsb reads 0.17 to 0.41 LSB, the coarse buffer's offset at T(31); the rows az_residual and dark_code are not added yet (open). A dark pixel read 993 at tt (run by hand on commit f5e1213).
+       whose auto-zero releases 18 cycles after the reset; the coarse buffer's offset at T(31)
+       brought down (L3). Rows az_residual (sample-phase bench) and dark_code added.
+     - Rows boundary, midscale, az_residual and dark_code. Dark read 992 (tt), 993 (ss_m20), 991 (ss_85) and 980 (ff_85); az_residual 0.06, 0.05, 0.097 and −0.02 LSB; met. Boundary and midscale: see the results table of the README. (signoff sim runs of this tree at every corner, unless named)
    * - L2
      - The coarse-hold switch was sized at 0.912 V; above mid-rail at ss_m20 VR lagged RAMPC by
        2.4 to 4.6 mV.
      - High
      - PMOS switch 8/0.5 um for the held levels above 1.0 V; a ramp-side dummy on HOLD for the
-       bank opening on the same step.
-     - Row held_level (T(1), T(7), T(16), T(23), T(30), every corner, the bank in place). Met at tt, ss_m20 and ss_85 (−0.27 to +0.26 LSB); open at ff_85 (−0.43 LSB at T(16), +0.40 at T(30)), CI run of commit 5293f3e. A lone column steps +0.15 to +0.2 LSB more (held_level with the bank's holds closed, run by hand), and hold_pedestal is open.
+       bank opening on the same step. Five further attempts at a lone column's step
+       (doc/design_notes.md) were not adopted.
+     - Rows held_level (T(1) to T(30), every corner, the bank in place) and hold_pedestal. held_level met at tt, ss_m20 and ff_85 (−0.37 to +0.27 LSB) and open at ss_85 (−0.71 LSB at T(16), RAMPF still recovering); hold_pedestal open (+1.53 LSB at ss_m20). Pending. (signoff sim runs of this tree at every corner, unless named)
    * - L3
      - The coarse buffer's offset enters every held level, 0.1 to 0.7 mV against 0.10 LSB.
      - Medium
-     - Not fixed yet.
-     - held_level prints buffer_lsb beside each held level. Open: the buffer's offset reads −0.13 to −0.92 LSB (the worst at ff_85, T(1)), runs by hand of held_level on commit f5e1213.
+     - LVT bottom mirror (34/1 um) in ramp_buf, whose gate tracks the output NMOS's; OUT − IN
+       within −0.11 to +0.12 mV over the held range.
+     - Row buffer_offset (new, T(1) to VRH, every corner). OUT − IN −0.112 to +0.116 LSB over the corners; open by 0.016 LSB at ss_85 and ff_85, pending. The sample phase's VS − VR at T(31) fell from 0.17 to 0.41 LSB to within 0.1 LSB (az_residual). (signoff sim runs of this tree at every corner, unless named)
    * - L4
      - The comparator had five amplifying stages where the specification names two.
      - High
-     - Three two-stage attempts (auto-zeroed first stage and a StrongARM latch); none adopted.
-     - Open, under comparator_two_stage in signoff/pending; the attempts are in doc/design_notes.md.
+     - Auto-zeroed PMOS LVT first stage and a StrongARM latch with a NOR set-reset latch, strobed
+       inside each step; AZ2 released in a precharge phase; sampler dummies of 0.83 and 0.9 of
+       their switches.
+     - Rows comparator_resolution, column_offset, comparator_noise, comparator_kick. column_offset 0.66, 0.69 and 0.55 mV at tt; comparator_noise 249 uV worst (ff_85); comparator_resolution 0.024 to 0.088 LSB at tt and 0.042 to 0.084 at ss_85, open at ss_m20 (0.13) and ff_85 (0.10 to 0.12); comparator_kick open. The two-stage item left signoff/pending. (signoff sim runs of this tree at every corner, unless named)
    * - L5
+     - coarse_settling and comparator_kick open; the column bench's operating point converged
+       only through the transient fallback.
+     - Medium
+     - The buffer's output PMOS at 56/0.35 um for the joined loop; the kick-cancelling capacitors
+       at 1 x 1 um; 1 Gohm on the column bench's CJ reference node, which had no DC path.
+     - Rows coarse_settling and comparator_kick. coarse_settling open, 0.73 LSB worst with the extracted buffer (ss_85, 0.912 V); comparator_kick open, 1.32 LSB worst (ss_m20, 0.9125 V); the column bench's operating point now converges without the fallback (run by hand at tt). (signoff sim runs of this tree at every corner, unless named)
+   * - L6
      - A held level that could not be placed was converted and reported as if placed.
      - Medium
      - The conversion stops with an error past 0.25 LSB; a pixel level above VDD reaches the
        held levels above dark.
      - conversion bench. A held level of 1.420 V, above dark, was placed within 0.01 LSB and read 1019, code error 0.51 LSB (run by hand at tt on commit f5e1213).
-   * - L6
+   * - L7
+     - The analog part took 3.45 mW of the 4 mW row, and CI took 3224 s on one machine; long
+       conversions printed nothing while they ran.
+     - Medium
+     - Progress lines with elapsed time for each step; KLU and a 0.5 ns step ceiling in the
+       whole-circuit deck (a third shorter each, figures equal to seven digits); the planted hold
+       fault aimed at held_level instead of four conversions. The clocked comparator doubled a
+       conversion's time.
+     - Row power (analog part) and CI's wall time. The analog part read 2.73 to 3.98 mW over the dark conversions, 3.33 mW at tt; a whole conversion took 650 to 750 s of one core on 8 loaded cores. CI's wall time is in doc/design_notes.md. (signoff sim runs of this tree at every corner, unless named)
+   * - L8
      - Benches stepped the tap lines faster than the circuit does.
      - Medium
-     - held_level drives the coarse hold from both DAC cells and both buffers with bridge-like
-       select edges; the buffer and comparator benches are not changed yet.
-     - Open for coarse_settling and comparator_resolution.
-   * - L7
+     - held_level, the buffer bench and the fine-phase bench drive the ramps from both DAC cells
+       with bridge-like select edges; the comparator staircase makes each tap 4 ns after the
+       clock edge with 2.7 ns settling; coarse_settling reads VR − RAMPF behind the hold.
+     - Rows coarse_settling, fine_settling, comparator_resolution. fine_settling 12.6 ns worst (ss_m20) on the extraction; comparator_resolution and coarse_settling as in L4 and L5. (signoff sim runs of this tree at every corner, unless named)
+   * - L9
      - The sampler's dummies turned on before their switches were off; the fine-phase kick on a
-       floating VR is measured nowhere.
+       floating VR was measured nowhere; the kick ran at one level.
      - Medium
-     - A third inverter gates the NMOS dummy; the fine-phase replay bench is not built yet.
-     - Row comparator_kick. Open: 1.58 LSB at ff_85, −0.99 of it from the larger sample switch, CI run of commit 5293f3e; the run at three levels and the fine-phase replay are not built yet.
-   * - L8
-     - The buffer's input-pair handover falls inside the fine taps at ss_m20.
+     - A third inverter gates the NMOS dummy; benches/fine_phase.sp replays the fine phase;
+       comparator_kick runs at 0.45, 0.9125 and 1.39 V.
+     - Rows comparator_kick and fine_kick (tt). comparator_kick at three levels, open; fine_kick at tt −0.059 to +0.0003 LSB (run by hand before the extraction was in place).
+   * - L10
+     - The buffer's input-pair handover fell inside the fine taps at ss_m20.
      - Medium
-     - Not fixed yet.
-     - Open; the DC sweep with mismatch samples is not run yet.
+     - switch_ref lowered (30 um diode, 3 um resistor): the handover sits 159 mV or more below
+       F(0) at every corner.
+     - Row buffer_handover_drift (20 samples). The handover sits at 0.64 to 0.72 V; buffer_handover_drift 0.027 LSB sigma of 3 samples at tt (run by hand).

@@ -8,7 +8,7 @@
 + SEL_F37 SEL_F38 SEL_F39 SEL_F40 SEL_F41 SEL_F42 SEL_F43 SEL_F44 SEL_F45 SEL_F46 SEL_F47 SEL_F48
 + SEL_F49 SEL_F50 SEL_F51 SEL_F52 SEL_F53 SEL_F54 SEL_F55 SEL_F56 SEL_F57 SEL_F58 SEL_F59 SEL_F60
 + SEL_F61 SEL_F62 SEL_F63
-+ TRIM0 TRIM1 TRIM2 TRIM3 SHS CLP AZ1 AZ2 HOLD IBIAS_C IBIAS_F IBIAS_CMP VDD VSS
++ TRIM0 TRIM1 TRIM2 TRIM3 SHS CLP AZ1 AZ2 HOLD CLK IBIAS_C IBIAS_F IBIAS_CMP VDD VSS
 
 * ramps
 xdac_coarse VRL VRH
@@ -29,5 +29,5 @@ xbuf_coarse TAPC RAMPC RAMPC IBIAS_C VDD VSS ramp_buf
 xbuf_fine TAPF RAMPF RAMPF IBIAS_F VDD VSS ramp_buf
 
 * one column
-xcolumn PIX VS VR RAMPC RAMPF VCL SHS CLP AZ1 AZ2 HOLD OUT IBIAS_CMP VDD VSS column
+xcolumn PIX VS VR RAMPC RAMPF VCL SHS CLP AZ1 AZ2 HOLD CLK OUT IBIAS_CMP VDD VSS column
 .ends illstair

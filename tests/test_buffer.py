@@ -33,22 +33,22 @@ def two_pole_margin(gain, pole1, pole2):
 
 def fine_record(tau_down, tau_up):
     t = np.arange(0, 1100 * NS, 0.02 * NS)
-    drive = np.interp(t, [699.9 * NS, 700.1 * NS, 899.9 * NS, 900.1 * NS], [0.0, -LSB, -LSB, 0.0])
+    marker = np.interp(t, [699.9 * NS, 700.1 * NS, 899.9 * NS, 900.1 * NS], [1.0, 0.0, 0.0, 1.0])
     v = 0.912 + np.zeros_like(t)
     down = (t >= 700 * NS) & (t < 900 * NS)
     v[down] = 0.912 - LSB + LSB * np.exp(-(t[down] - 700 * NS) / tau_down)
     up = t >= 900 * NS
     v[up] = 0.912 - LSB * np.exp(-(t[up] - 900 * NS) / tau_up)
-    return np.column_stack((t, drive, v))
+    return np.column_stack((t, marker, v))
 
 
-def coarse_record(tau, sign=1.0):
+def coarse_record(tau, sign=1.0, edge=200 * NS):
     t = np.arange(0, 400 * NS, 0.02 * NS)
-    drive = np.interp(t, [199.9 * NS, 200.1 * NS], [32 * LSB, 0.0])
+    marker = np.interp(t, [edge - 0.1 * NS, edge + 0.1 * NS], [1.0, 0.0])
     diff = np.full_like(t, 0.01 + 32 * LSB)
-    after = t >= 200 * NS
-    diff[after] = 0.01 + sign * 32 * LSB * np.exp(-(t[after] - 200 * NS) / tau)
-    return np.column_stack((t, drive, diff))
+    after = t >= edge
+    diff[after] = 0.01 + sign * 32 * LSB * np.exp(-(t[after] - edge) / tau)
+    return np.column_stack((t, marker, diff))
 
 
 def test_settle_time_rising_first_order():
@@ -85,7 +85,7 @@ def test_fine_settling_takes_the_slower_step(tau_down, tau_up):
 
 def test_fine_settling_needs_both_steps():
     record = fine_record(2 * NS, 2 * NS)
-    record[:, 1] = np.interp(record[:, 0], [699.9 * NS, 700.1 * NS], [0.0, -LSB])
+    record[:, 1] = np.interp(record[:, 0], [699.9 * NS, 700.1 * NS], [1.0, 0.0])
     with pytest.raises(buffer.MeasurementError):
         buffer.fine_settling(record, 0.25 * LSB)
 
@@ -93,15 +93,27 @@ def test_fine_settling_needs_both_steps():
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_coarse_residual_at_the_hold_instant(sign):
     tau = 4 * NS
-    expected = 32 * math.exp(-19 / 4)
+    expected = 32 * math.exp(-20 / 4)
     assert buffer.coarse_residual(coarse_record(tau, sign)) == pytest.approx(expected, rel=2e-3)
 
 
 def test_coarse_residual_scales_with_tau():
     slow = buffer.coarse_residual(coarse_record(5 * NS))
     fast = buffer.coarse_residual(coarse_record(2.5 * NS))
-    assert slow == pytest.approx(32 * math.exp(-19 / 5), rel=2e-3)
-    assert fast == pytest.approx(32 * math.exp(-19 / 2.5), rel=2e-3)
+    assert slow == pytest.approx(32 * math.exp(-20 / 5), rel=2e-3)
+    assert fast == pytest.approx(32 * math.exp(-20 / 2.5), rel=2e-3)
+
+
+def test_coarse_residual_follows_the_select_edge():
+    record = coarse_record(4 * NS, edge=60 * NS)
+    assert buffer.coarse_residual(record) == pytest.approx(32 * math.exp(-20 / 4), rel=2e-3)
+
+
+def test_coarse_residual_needs_one_edge():
+    record = coarse_record(4 * NS)
+    record[:, 1] = 1.0
+    with pytest.raises(buffer.MeasurementError):
+        buffer.coarse_residual(record)
 
 
 def test_phase_margin_two_pole_loop():
@@ -178,7 +190,7 @@ def test_main_prints_every_figure(tmp_path, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["settle_ns"]) == pytest.approx(3 * math.log(4), abs=0.05)
     assert float(figures["settle_005_ns"]) == pytest.approx(3 * math.log(20), abs=0.05)
-    assert float(figures["coarse_residual_lsb"]) == pytest.approx(32 * math.exp(-19 / 4), rel=2e-3)
+    assert float(figures["coarse_residual_lsb"]) == pytest.approx(32 * math.exp(-20 / 4), rel=2e-3)
     assert float(figures["phase_margin"]) == pytest.approx(two_pole_margin(1000.0, 1e5, 2e8), abs=0.3)
     assert float(figures["phase_margin_19p"]) == pytest.approx(two_pole_margin(1000.0, 1e5, 5e7), abs=0.3)
 

@@ -64,7 +64,7 @@ the crossings of the specification's ranges outside the four corners for the who
 ## Use
 
 The tools the project needs are ngspice 45 with XSPICE and Icarus Verilog's ngspice bridge,
-Icarus Verilog, GNU make, Python 3.11 with the packages in requirements.txt, the SKY130 kit under
+Icarus Verilog, Magic 8.3, Netgen 1.5 and KLayout 0.30 (for the drawn buffer), GNU make, Python 3.11 with the packages in requirements.txt, the SKY130 kit under
 `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line
 is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in
 signoff/pending.
@@ -84,6 +84,9 @@ Other targets:
 | `make convert VIN=0.731 CORNER=ss_m20` | converts one held input at one corner and prints Dc, Df and D |
 | `make trim CORNER=tt` | searches the fine-ramp gain trim code for the corner's process and measures the span |
 | `make rtl` | compiles the control logic for co-simulation |
+| `make layout` | draws the fine-ramp buffer into build/layout/ from layout/ramp_buf.tcl (Magic, the kit's device generators) |
+| `make extract` | runs `signoff extract signoff/ramp_buf.toml`, the capacitance-only extraction of the drawn buffer |
+| `make layout-png` | writes doc/ramp_buf_layout.png from the built layout |
 
 CORNER is one of tt, ss_m20, ss_85 and ff_85 (signoff/illstair.limits.toml).
 
@@ -96,5 +99,6 @@ CORNER is one of tt, ss_m20, ss_85 and ff_85 (signoff/illstair.limits.toml).
 | rtl/ | the control and correction logic |
 | benches/ | ngspice decks, the pixel and bank bench models, and the Python benches and measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the Magic script that draws the fine-ramp buffer, and the script that plots it |
 | tests/ | pytest tests of the measurements, their cases and the planted faults |
 | doc/ | design review, design notes |

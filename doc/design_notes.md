@@ -82,10 +82,52 @@ low-impedance reference, an NMOS diode with 12 kohm fed by 20 uA.
 HSPICE-compatible mode stopped advancing. Fix: the deck integrates with gear.
 
 **Coarse settling with the two buffers joined (open).** Both buffers ring through the 9 pF CJ
-array, which kicks the fine buffer by about 2 mV, and the RAMPC - RAMPF residual at the hold
-instant reaches 0.107 LSB at ss_85 (1.424 V) and ff_85 (0.912 V) against the row's 0.1 LSB.
-Attempts recorded: a larger compensation capacitor, and a wider NMOS input pair; both made the
-residual larger. The row stays in signoff/pending with its figure.
+array, which kicks the fine buffer by about 2 mV. On the first bench, which stepped the tap line
+in 0.2 ns through about 4 kohm, the RAMPC − RAMPF residual at the hold instant reached 0.107 LSB
+(attempts: a larger compensation capacitor, a wider NMOS input pair, both worse), and 0.21 LSB at
+ss_85 and 1.168 V once the bank was built from hold cells. The bench now drives both buffers from
+the DAC cells with bridge-like select edges, as the circuit does, and reads VR − RAMPF behind one
+column's closed hold switch at the next clock edge: with the earlier cell that read 0.54 LSB at
+ss_85 and 1.168 V. In the waveforms the tap makes 3 to 5 ns after the select edge, RAMPC then
+undershoots by 0.4 to 0.5 mV and recovers in about 3 ns, RAMPF is kicked by −2.4 mV through the
+CJ array and overshoots, and VR lags RAMPC by about 2 ns through the hold switch; the joined
+buffers settle as a differential mode loaded by about 20 pF each, whose second pole the output
+PMOS's gate (128/0.5 um) set. Attempts: a twice wider output NMOS (no change); a narrower and a
+wider NMOS pair (both worse); the output PMOS at 56/0.35 um with its bias copy at the same length
+and the PMOS tail at 100 uA, which moved the joined loop to 64 to 73 degrees and the worst residual
+to 0.29 LSB (ss_85, 1.392 V) and 0.22 LSB at the slow corners at 0.912 V. What remains is the
+DAC's slow make, the hold switch's time constant and the output current that the power row
+allows. The row stays in signoff/pending with its figure. The figures of this entry and the two
+below are from buffer benches run by hand on the schematic, before the extraction was in place.
+
+**The input pairs handed over inside the fine taps.** The PMOS switch took half the tail at
+0.868 V (tt), 0.914 V (ss_m20), 0.894 V (ss_85) and 0.820 V (ff_85), inside the fine taps
+(0.879 to 0.944 V), and the handover is about 300 mV wide, so the PMOS pair's share changed by 30
+to 40 % across the fine ramp. With 20 mismatch samples the change of OUT − IN from F(0) to F(63)
+had a sigma of 0.79 mV at tt and 0.92 mV at ss_m20, and its change from 27 C to −20 C 0.107 mV.
+Cause: switch_ref sat 0.24 V above its NMOS diode, where the NMOS pair first has headroom. Fix: a
+diode three times wider (30/0.5 um) and a 3 um resistor (about 0.07 V), which put the handover
+at 0.675, 0.720, 0.670 and 0.640 V, 159 mV or more below F(0); the NMOS tail and its mirror are
+twice as wide (32 um) for drain room there, and xmtop_track (3.4 um) keeps the fold current
+across the handover. The PMOS share now changes by 2 to 4 % across the fine taps, the sigma of the
+F(0) to F(63) change is 0.20 mV (tt) and 0.31 mV (ss_m20), and its drift from 27 C 0.035 mV
+(ss_m20). The buffer's own random offset rose from 3.1 to 4.7 mV sigma at tt with the smaller
+mirror below; it is common to every column and shifts the conversion, not one column.
+
+**The coarse buffer's systematic offset entered every held level.** OUT − IN over the held range
+was −0.31 to −0.16 mV (tt), −0.23 to −0.12 (ss_m20), −0.39 to −0.18 (ss_85) and −0.84 to
+−0.42 mV (ff_85) against 0.1 LSB budgeted, and at T(31) it became VS − VR at the auto-zero
+(0.17 to 0.41 LSB in the conversions). Cause: not the loop gain (73 to 77 dB) nor the handover.
+The bottom mirror was a regular device at L = 1 um, so its gate sat 60 to 100 mV above the output
+NMOS's gate; the floating pair copy then split its current unlike the class-AB pair, sum_l sat
+100 to 130 mV above gate_p, and the short cascodes passed these differences down to the fold and
+mirror nodes. Fix: an LVT mirror of 34/1 um, whose gate tracks the output NMOS's over corners.
+OUT − IN is now −0.05 to +0.04 mV (tt), −0.05 to +0.01 (ss_m20), −0.11 to −0.01 (ss_85) and −0.06
+to +0.12 mV (ff_85); the mirror current's step across the handover and the output stage's finite
+gain leave the last 0.01 to 0.02 mV outside the buffer_offset row at ss_85 and ff_85 (attempts: LVT
+mirrors of 48, 40, 36, 34 and 32 um; longer cascodes, which took ff_85 to +0.29 mV). The wire-load
+capacitors left the schematic with the drawn buffer; on the schematic the buffer bench moved by
+under 1 % without them.
 
 ## Column
 
@@ -128,38 +170,96 @@ fine_span missed at every corner. Fix: NMOS and PMOS switches of equal gate area
 within 0.4 LSB. The dummies were then sized from runs at five held levels to 6.4/0.15 and
 1.84/0.5 um (just under half), which keeps the held step within 0.4 LSB at every corner.
 
-**Two stages, three attempts (open, not adopted).** The specification names a two-stage
-comparator, and the cell in cells/ is still the earlier chain of a first stage, three
-resistor-loaded stages and a differential-to-single-ended stage. A two-stage version was
-built and run by hand at every corner (comparator, comparator_noise, column_offset and column
-benches with the clock added): the auto-zeroed PMOS LVT first stage as here, output offset
-stored on 400 fF at the inputs of a StrongARM latch (NMOS LVT 8/1 um inputs, 4/0.5 um
-cross-coupled NMOS) strobed from CLK through 200 kohm into 40 fF, so that it regenerates from
-about 4 ns after the falling edge to about 4 ns after the next rising edge, and a NOR set-reset
-latch behind equal inverters (a NAND latch gave 3.8 mV of hysteresis through its state-dependent
-load). It decided 0.010 to 0.018 LSB on the staircase with 3.0 ns or more of setup and drew
-about 130 uW at tt. The first two attempts were not adopted because locked rows that the chain meets missed:
-- column_offset at tt: sigma 1.28, 0.84 and 0.77 mV at 0.45, 0.9125 and 1.39 V. The latch's own
-  offset (sigma 2.4 mV alone) is divided only by the first stage's gain, 3.1 to 4.5. With
-  resistor loads that gain is bounded by the pair's gm/Id (11 to 14) times the drop the loads may
-  take while the drains stay below the pair's source at the lowest gate level; NMOS diode loads
-  with an equal cross-coupled pair beside 29 kohm freed 0.1 V but not the gain, because larger
-  loads slowed the staircase (0.25 LSB at ss_85 with 46 kohm).
-- comparator_noise: 370 to 400 uV at ss_85 and ff_85 with resistor loads alone, 139 to 284 uV with
-  the diode and cross-coupled load.
-- comparator_kick: the latch's precharge lifts its tail node, and its inputs and the first
-  stage's outputs move by about 0.26 V every cycle; through the pair's gate-drain capacitance and
-  the kick-cancelling capacitors this reaches VS and VR as 1 to 5 mV, depending on the state.
-A third attempt traced the offset's growth at the low level to the first stage's gain, which fell
-10.5 % from the auto-zero level to the 0.45 V trip level (the short pair's output conductance
-doubled as its drop fell from 1.13 to 0.44 V), so that the pair's threshold mismatch was stored
-at one gain and read at another. A 20/0.5 um pair on a 96/2 um tail, with the auto-zero level at
-1.04 V, keeps the gain within 4.5 % over the held range, and column_offset at tt read 0.83, 0.87 and
-0.85 mV. comparator_kick still missed at 11 of 12 points (up to 2.68 LSB at ss_85, 0.45 V), read
-in the same clock phase; the sampler's own opening step (−5.5 to +2.3 LSB over the corners and
-levels) dominates it, and xkp and xkn can only hide part of it at one level. The next attempt
-needs the sampler's charge split made level-independent first, then xkp and xkn resized to the
-pair's own kick.
+**Two stages (adopted after four attempts).** The specification names a two-stage comparator;
+the cell was for a long time a chain of a first stage, three resistor-loaded stages and a
+differential-to-single-ended stage. The cell now in cells/ has two stages: the auto-zeroed PMOS
+LVT first stage (20/0.5 um pair on a 96/2 um tail, diode and cross-coupled NMOS LVT loads beside
+29 kohm) and a StrongARM latch strobed from CLK through 200 kohm into 40 fF, whose output offset
+is stored on 400 fF at its inputs, with a NOR set-reset latch behind equal inverters. The attempts:
+- Attempts 1 and 2 (resistor loads, then diode and cross-coupled loads) met resolution and, the
+  second, noise, but column_offset reached 1.28 mV at tt and 0.45 V. The latch's own offset
+  (sigma 2.4 mV alone) is divided only by the first stage's gain of 3.1 to 4.5.
+- Attempt 3 traced the growth at the low level to the first stage's gain, which fell 10.5 % from
+  the auto-zero level to the 0.45 V trip level (the short pair's output conductance doubled as its
+  drop fell from 1.13 to 0.44 V). A 20/0.5 um pair on a 96/2 um tail keeps the gain within 4.5 %
+  over the held range; column_offset at tt read 0.83 to 0.87 mV, and comparator_kick missed at 11 of
+  12 points.
+- Attempt 4 is the cell in cells/. Its failures, causes and fixes follow; their figures are from
+  benches run by hand (signoff sim, one corner and level at a time) on the working tree of the
+  commit that adopts the cell, before the buffer's extraction was in place.
+
+**Latch offset stored in the wrong phase.** column_offset at tt read 1.04, 1.00 and 0.88 mV. With
+the latch inputs saved for 20 samples at 1.39 V, their difference at the trip had a sigma of
+3.2 mV and correlated 0.90 with the offset, and it differed by up to 4 mV between the latch's
+evaluate and precharge phases. AZ2 released 0.5 ns after a rising edge, while the latch still
+held the previous decision, so its inputs were stored with the evaluate phase's kick and read at
+the strobe from the precharge phase. Fix: AZ2, delayed by the strobe's own RC and inverter, holds
+the latch in precharge through a NOR, so that the release falls in a precharge phase and the
+first strobe comes a whole phase later (sigma at 1.39 V from 0.90 to 0.67 mV).
+
+**Latch offset over the first-stage gain.** Latch inputs of 16/1 um, cross-coupled NMOS of
+8/0.5 um and PMOS of 2/0.3 um took column_offset at tt to 0.71, 0.71 and 0.50 mV. A 40 kohm load
+took it to 0.61 to 0.64 mV but resolution at ss_m20 to 0.104 to 0.114 LSB, so the load stays at
+29 kohm. The larger latch regenerated late at ss_m20 (18.9 ns after the rising edge); a 4/0.15 um
+tail switch brought resolution there back to 0.077 to 0.081 LSB on the earlier staircase.
+
+**Column offset at ss_m20 grew with the level.** 1.05, 1.13 and 0.87 mV at ss_m20 against 0.83,
+0.79 and 0.56 mV at tt. At ss_m20 the tail had 0.2 V across it at the auto-zero level, and the
+first-stage outputs sat at 0.56 V instead of 0.38 V at the low levels, so the gain that stored the
+first stage's output offset (sigma 18 mV) was not the gain that read it. Fix: a 70 kohm vb
+resistor, 0.1 V more room for the tail; 0.86, 0.75 and 0.66 mV at ss_m20 in one run. The
+specification holds column_offset at typical, where it is met (0.66, 0.69 and 0.55 mV); at ss_m20,
+outside the row, the fixed seed's draws of the final cell read 0.94, 1.01 and 0.89 mV, and another
+draw order read 0.75 mV at 0.9125 V, so the margin there is small. The next step is more
+first-stage gain without a slower first stage (less capacitance on its outputs, where the 400 fF
+storage and the latch gates are most of it).
+
+**Comparator kick over-cancelled.** With kick-cancelling capacitors xkp and xkn of 1.9 x 1.9 um
+(about 9 fF) the comparator's part of the kick was +2.5 LSB at 0.45 and 0.9125 V at tt, and without
+them −1.1 LSB: the opposite first-stage output rises 0.38 V as the pair leaves the steered state,
+and 9 fF put 3.6 mV on VS against the pair's own −1.1 mV. 1 x 1 um gives −0.02 to +0.06 LSB at tt.
+The pair's own kick grows towards ff (−0.83 LSB at ss_m20, −1.85 LSB at ff_85 at 0.45 V without
+xkp and xkn) while the cancelling swing shrinks (the opposite output's balanced level is 0.56 V at
+ss_m20 and 0.39 V at ff_85), so one capacitor cannot cancel both corners. comparator_kick, now at
+the three levels, stays open at ss_m20 and ff_85 (attempts: the five-stage cell, 1.58 LSB; the
+two-stage cell with 9 fF, up to 1.56 LSB at tt; sampler dummies resized with 3.5 fF, up to
+1.18 LSB at ss_m20; the cell in cells/, up to 1.31 LSB at ss_m20 and 0.9125 V).
+
+**Sampler step read inside the pixel's settling tail.** With the clocked comparator the column
+bench read VS a whole clock before the sample switch opened, while VS still fell by 0.16 mV/ns
+with the 10 kohm pixel source settling into CH, and read a step of −3.4 LSB at 0.45 V where the
+switch's own step was −0.6 mV; the five-stage cell in the same deck read the same. Fix: SHS opens
+0.5 ns after the read and 1 ns before a strobe, and the kick is read before the strobe that trips,
+2.5 ns after the falling edge, as column_offset reads its trip.
+
+**Sampler charge split.** With the pixel side a 10 kohm source, nearly all of each switch's
+channel charge lands on the held side, so the half-size dummies cancelled half of it: −0.86 LSB at
+0.45 V (NMOS), +1.49 LSB at 1.39 V (PMOS). Full-size dummies gave +0.46, +0.61 and −0.34 LSB.
+Fix: dummies of 2.5 um (NMOS, 0.83 of its switch) and 5.4 um (PMOS, 0.9), +0.02, +0.37 and −0.07 LSB
+at tt. Each still turns on one inverter after its own switch turns off.
+
+**Whole-circuit conversion time doubled.** A tt conversion with the clocked comparator took 612
+to 646 s of ngspice against 200 to 250 s with the five-stage cell, and each placement run 125 to
+160 s against 60 to 80 s: the latch's edges every 20 ns set the time step. A conversion bench with
+its trim search and two placement runs now takes about 17 minutes of one core.
+
+**Fine phase on a floating VR.** benches/fine_phase.sp (written by benches/make_fine_phase.py)
+replays one column's fine phase from the DAC cells, both buffers and the bank: the sample phase as
+the logic runs it, two coarse steps to T(co) with the hold opening on the edge that reads the
+trip, the fine ramp from tap 16 to 63 with RAMPC back at T(31), and the staircase one tap a cycle
+until the comparator trips. A second run with VS 0.2 V lower, where the comparator stays steered,
+gives VR's gain from RAMPF; the figure is how far VS − VR moved between the hold and the fine trip
+beyond what RAMPF's move explains. At tt it read +0.0003, −0.028 and −0.059 LSB for VS − T(16) =
+1, 16 and 31 mV (trips at Df = 16, 32 and 47): the comparator returns to balance at the fine trip
+from the tripped state of the hold instant with only a few tens of mV between them, so its gate
+charge moves little; the kick that matters is the one from the steered state in the coarse phase.
+
+**The column bench's operating point converged only through ngspice's transient fallback.**
+Gmin and source stepping failed at every corner, with the comparators, samplers and hold cells each
+removed in turn. Cause: the reference capacitor that measures CJ is charged by a current source
+that is zero at the start, so its node had no DC path. Fix: 1 Gohm from that node to ground,
+which takes 0.01 % of its charge over the 100 ns; the operating point then converges directly
+(column bench run by hand at tt with an operating point only).
 
 ## Ramp DACs
 
@@ -178,6 +278,33 @@ high-resistance trim shunts are long.
 
 **Trim step too coarse at ss.** The central step measured 0.77 to 0.79 %. Fix: branch resistors
 solved for 0.73 % steps.
+
+## Drawn fine-ramp buffer
+
+**Magic's own commands were replaced.** A script procedure named snap took the place of Magic's,
+and the kit's generator then failed with "wrong # args". The script's helpers now have names that
+Magic does not use.
+
+**First-metal notches at the guard rings.** Via pads on the bottom guard ring, a few tenths of a
+micron apart, left 0.045 um notches (m1.2, 186 markers). Fix: a 0.32 um first-metal strip along
+each bottom ring, so that the pads do not stand out of it.
+
+**Four extra devices in LVS on the output NMOS.** The kit's generator staggers the gate contacts
+top and bottom when L < 0.26 um and there is more than one finger, and the L = 0.25 um output
+NMOS lost every other gate. Fix: eight one-finger copies, each with its contact on top.
+
+**MIM via stack too close to the bottom plate.** The output capacitors' via stack sat 1.06 um from
+the plate (capm.2b_a wants 1.2 um, Magic's capm.11 1.34 um). Fix: it sits 1.9 um below the plate.
+
+**The step bench's source was the old tap-line model.** The first step bench fed the buffer from
+1 kohm into 250 fF. The fine string's mid tap is 3.2 kohm and its LVT tap switch adds 1.5 kohm at
+tt. Fix: a 3.2 kohm kit resistor, the DAC's own tap switch (one on, 63 off) and 50 fF of wire;
+settling at tt went from 3.19 to 4.35 ns, and ss_m20 became the worst corner.
+
+Supply resistance is not extracted with parasitics "c", so no check sees it: the VDD and VSS spines
+are 1.2 um of metal3 and the row rails 0.6 um of metal2, against 0.32 to 0.34 um for signal wires,
+to keep the drop of the 0.7 mA supply current to a few millivolts (estimated, not simulated).
+The extraction adds about 1.0 pF of wiring in all.
 
 ## Whole circuit, first signoff run
 
@@ -236,6 +363,39 @@ bank's holds kept closed, steps +0.15 to +0.2 LSB at T(7) and T(30) (held_level 
 at tt), and the column bench's hold_pedestal, whose RAMPC is a stiff 100 ohm source with none of
 the bank's capacitance, reads +0.64 LSB at tt and +0.90 LSB at ff_85. The held level therefore
 depends on how many columns trip on the same step, by about 0.2 LSB on the real ramps.
+
+**The lone column's step follows the held level (five attempts, open).** held_level gained a
+parameter, together, that keeps the bank's holds closed (0) or opens them with the column's (1).
+On the cell as committed, with the two-stage comparator on VR (runs by hand of held_level on the
+working tree of the commit that adds together), a lone column stepped +0.65,
++0.13, −0.37, −0.11 and +0.14 LSB at T(1), T(7), T(16), T(23) and T(30) at tt and +1.19 to
+−0.25 LSB at ff_85, and the bank opening together +0.28 to −0.22 (tt) and +0.36 to −0.34 LSB
+(ff_85). The lone column's spread over the held range, 1.0 LSB at tt and 1.4 LSB at ff_85, is wider
+than the 0.8 LSB window, so no dummy size meets both ends: the held side takes less than half of
+the NMOS switch's charge at the low levels, where the switch turns off late in its gate's edge,
+and the PMOS dummy's share dominates near T(16). Attempts, each run at tt and ff_85 at the five
+levels, both cases:
+- Hold drivers twice as wide, for a faster gate edge: the low end came down (+0.33 LSB lone at
+  T(1), tt; +0.79 at ff_85), and T(16) fell to −0.50 (tt) and −0.45 LSB (ff_85, bank).
+- Both switch gates on the second stage (the NMOS gate through a pass gate that matches the
+  inverter), every dummy on the third, and half-size ramp-side dummies on the switches' own edges:
+  the bank case fell to −0.4 to −1.1 LSB at tt and −1.45 LSB at ff_85. Its waveforms at T(1)
+  showed why: RAMPC swings −40 mV and then +25 mV within 0.2 ns and RAMPF follows (−33 and
+  +18 mV), because each switch couples its whole channel to the ramp while its gate falls from
+  VDD to RAMPC + Vt, before any dummy's channel forms. Aligning the edges (23 ps apart) cannot
+  remove a swing of that order, and the column's switch is still closing during it.
+- 0.5 pF from RAMPC to ground in every cell, to give the ramp pair's common mode more
+  capacitance: the lone case did not change (+0.76 LSB at T(1)) and the bank case rose to +1.94.
+- A 9/0.15 um NMOS switch with its dummies scaled (4.4 um held side, 1.4 um ramp side), so that
+  less charge splits: the low end came to within 0.1 LSB and hold_pedestal was met on the column
+  bench (+0.10 to +0.13 LSB, ss_m20, tt, ff_85; on-resistance 1.56 kohm at ss_m20), but the dip
+  at T(16) deepened to −0.51 LSB (tt, lone) and −0.67 LSB (ff_85, bank).
+- The same with a 4.6 um NMOS dummy and a 4 um PMOS dummy, to lift the middle: T(1) rose to
+  +0.47 LSB (ff_85, lone) while T(16) stayed at −0.55 to −0.59 LSB at ff_85.
+The dip near T(16), where both devices conduct and the NMOS turns off a stage before the PMOS,
+is the part that no dummy size moves alone. The cell stays as committed, which meets held_level
+with the bank opening together at tt and ff_85 in these runs (−0.34 to +0.36 LSB) and leaves
+hold_pedestal (the lone case at T(1) on a stiff ramp) open in signoff/pending.
 
 **Sample switch dummies turned on before their switches were off.** The NMOS dummy was gated by
 shsb, one inverter from SHS, and turned on while its switch, two inverters away, still
