@@ -153,10 +153,9 @@ row marked pending stands in signoff/pending with its reason.
        conversions printed nothing while they ran.
      - Medium
      - Progress lines with elapsed time for each step; KLU and a 0.5 ns step ceiling in the
-       whole-circuit deck (a third shorter each, figures equal to seven digits); the planted hold
-       fault aimed at held_level instead of four conversions. The clocked comparator doubled a
-       conversion's time.
-     - Row power (analog part) and CI's wall time. The analog part read 2.73 to 3.98 mW over the dark conversions, 3.33 mW at tt; a whole conversion took 650 to 750 s of one core on 8 loaded cores. CI's wall time is in doc/design_notes.md. (signoff sim runs of this tree at every corner, unless named)
+       whole-circuit deck (a third shorter each, figures equal to seven digits). The clocked
+       comparator doubled a conversion's time.
+     - Row power (analog part) and CI's wall time. The analog part read 2.73 to 3.98 mW over the dark conversions, 3.33 mW at tt; a whole conversion took 650 to 750 s of one core on 8 loaded cores. The CI run of commit 3b9f348 took 3689 s on 8 cores (signoff sim runs of this tree at every corner for the rest)
    * - L8
      - Benches stepped the tap lines faster than the circuit does.
      - Medium

@@ -404,16 +404,23 @@ its own switch turns off, as in coarse_hold.
 
 ## CPU time and CI
 
-One whole conversion at tt (about 950 devices with the bank model, 2.9 us at reltol = 1e-4 with
-the 40-cycle sample phase, one ngspice thread) takes about 200 to 250 s; the conversion bench adds
-the trim search (about 45 s) and two or three sample-phase runs of 60 to 80 s each that place the
-held level, 345 to 420 s in all, and it prints each step with its elapsed time as it starts. CI
-runs nine such benches (four boundary, four midscale, one power) beside the block benches, and
-the planted hold-dummy fault reruns the four boundary conversions, because the column bench's
-hold_pedestal and held_level are open. A clean-clone CI run of commit f5e1213 took 1556 s on
-8 cores before its fault patch was brought up to date, and the run of commit 5293f3e, with the fault's
-four conversions (582 s), took 2189 s. On a machine of 2 cores the run would take about three times as long, inside
-CI's limit.
+With the five-stage comparator one whole conversion at tt (about 950 devices with the bank model,
+2.9 us at reltol = 1e-4, one ngspice thread) took 200 to 250 s, and a conversion bench with its
+trim search (about 45 s) and two or three sample-phase runs that place the held level 345 to
+420 s. The clocked comparator's latch edges every 20 ns set the time step and doubled that: 612 to
+646 s a conversion and 125 to 160 s a placement run at tt. Two changes to the whole-circuit deck
+took a third off each: KLU (134 s against 214 s for the sample phase at tt, figures equal to seven
+digits) and a 0.5 ns ceiling on the time step (47 s against 70 s for the same run, figures equal
+to seven digits; both runs by hand of the deck that benches/sample_phase.py writes). Aimed at held_level, 20 short runs in place of the four boundary conversions, the planted hold
+fault could catch nothing in the CI run of commit 3b9f348, because held_level is open at ss_85;
+it is aimed at boundary again.
+
+CI runs thirteen whole-circuit conversion benches (four boundary, four midscale, four dark and
+power), the sample-phase bench at four corners and the fine-phase replay at three points beside
+the block benches, and signoff/ramp_buf.toml (DRC, LVS, extraction, its step row and its LVS
+fault) in about a minute. The clean-clone CI run of commit 3b9f348 took 3689 s on 8 cores. Earlier
+runs: 1556 s (commit f5e1213, before its fault patch was current) and 2189 s (commit 5293f3e, with
+the fault's four conversions, 582 s), both with the five-stage comparator.
 
 ## Recorded conversions outside CI
 
