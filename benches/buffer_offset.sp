@@ -20,8 +20,9 @@ vheld_hi held_hi 0 {vrh_v}
 .control
 set num_threads=1
 
-* held range, t(1) to vrh: the extremes are both printed as offset_lsb
-dc vtap 0.42 1.44 2m
+* held range, t(1) to vrh, in 4 mv steps (the offset moves by a few uv between them): the
+* extremes are both printed as offset_lsb
+dc vtap 0.42 1.44 4m
 let offset = v(out)-v(in)
 let from = v(held_lo)[0]
 let to = v(held_hi)[0]
@@ -32,42 +33,32 @@ let offset_min_lsb = 1000*offset_min
 echo "offset_lsb = $&offset_max_lsb"
 echo "offset_lsb = $&offset_min_lsb"
 
-* fine taps, at 27 c where the trim is chosen and at both ends of the temperature range; the
-* span keeps the change of OUT - IN from F(0) to F(63) at 27 c, and its drift to -20 c or 85 c is
-* what the trim cannot take out; the larger of the two is printed
-option temp=27
-dc vtap 0.85 0.97 1m
-let offset = v(out)-v(in)
-let tap_lo = v(lo)[0]
-let tap_hi = v(hi)[0]
-meas dc offset_lo find offset at=$&tap_lo
-meas dc offset_hi find offset at=$&tap_hi
-let handover_lsb = 1000*(offset_hi-offset_lo)
-echo "handover_lsb = $&handover_lsb"
-set s_h27 = $&handover_lsb
-
-option temp=-20
-dc vtap 0.85 0.97 1m
-let offset = v(out)-v(in)
-let tap_lo = v(lo)[0]
-let tap_hi = v(hi)[0]
-meas dc offset_lo find offset at=$&tap_lo
-meas dc offset_hi find offset at=$&tap_hi
-let drift_cold = 1000*(offset_hi-offset_lo) - $s_h27
-set s_cold = $&drift_cold
-
-option temp=85
-dc vtap 0.85 0.97 1m
-let offset = v(out)-v(in)
-let tap_lo = v(lo)[0]
-let tap_hi = v(hi)[0]
-meas dc offset_lo find offset at=$&tap_lo
-meas dc offset_hi find offset at=$&tap_hi
-let drift_hot = 1000*(offset_hi-offset_lo) - $s_h27
-let drift = drift_hot
-if abs($s_cold) > abs(drift_hot)
-  let drift = $s_cold
+* fine taps f(0) and f(63), at 27 c where the trim is chosen and at both ends of the temperature
+* range; the span keeps the change of OUT - IN from F(0) to F(63) at 27 c, and its drift to
+* -20 c or 85 c is what the trim cannot take out; the larger of the two is printed
+let f0_v = v(lo)[0]
+let f63_v = v(hi)[0]
+let span_v = f63_v - f0_v
+* kept as strings: each dc below makes a new plot, where these vectors are not seen
+set s_f0 = $&f0_v
+set s_f63 = $&f63_v
+set s_span = $&span_v
+set s_drift = 0
+foreach s_temp 27 -20 85
+  option temp=$s_temp
+  dc vtap $s_f0 $s_f63 $s_span
+  let offset = v(out)-v(in)
+  let change = 1000*(offset[1]-offset[0])
+  if $s_temp = 27
+    set s_h27 = $&change
+    echo "handover_lsb = $s_h27"
+  else
+    let drift = change - $s_h27
+    if abs(drift) > abs($s_drift)
+      set s_drift = $&drift
+    end
+  end
 end
-echo "handover_drift_lsb = $&drift"
+echo "handover_drift_lsb = $s_drift"
 .endc
 .end
