@@ -1,8 +1,10 @@
 """One whole-circuit conversion of a held input, pixel model to corrected code.
 
-The pixel's signal level is found first with short runs of the sample phase, so that the
-held column voltage lands within 0.25 LSB of vin; then the whole conversion runs. Prints
-dc, df, d, vin_held and code_error = |D + 0.5 - (vin_held - VRL)/LSB|.
+The pixel's signal level is found first with short runs of one column's sample phase on
+ideal ramps (placement.sp), so that the held column voltage lands near vin; then the whole
+conversion runs, reads its own held level, and runs once more with a corrected pixel level
+where that lands more than 0.25 LSB from vin. Prints dc, df, d, vin_held and
+code_error = |D + 0.5 - (vin_held - VRL)/LSB|.
 """
 
 import argparse
@@ -20,6 +22,8 @@ VRL = 0.400
 LSB = 1.0e-3
 VCL = 1.392
 PLACE_LSB = 0.25
+# the placement runs take seconds, so they aim well inside PLACE_LSB
+AIM_LSB = 0.02
 
 
 
@@ -103,8 +107,10 @@ def bits(levels, vdd):
     return word
 
 
-def deck(setup, vpd, trim, stop_ns, cosim):
-    body = spice_run.include_paths((spice_run.ROOT / "benches" / "conversion.sp").read_text())
+def deck(setup, vpd, trim, stop_ns, cosim, source="conversion.sp", extra=()):
+    """A run of benches/SOURCE up to stop_ns, with the code, supply and auto-zero reads that
+    fit in it and the control lines in extra after them."""
+    body = spice_run.include_paths((spice_run.ROOT / "benches" / source).read_text())
     title, rest = body.split("\n", 1)
     tclkq = CLOCK_TO_OUTPUT_NS[setup.process]
     code_nodes = ["valid"] + [f"d{i}" for i in range(10)] + [f"dc{i}" for i in range(5)] + \
@@ -121,11 +127,12 @@ def deck(setup, vpd, trim, stop_ns, cosim):
         meas += [f"meas tran {n}_v find v({n}) at={at:.6e}" for n in code_nodes]
         window = f"from={SAMPLE_START_NS * 1e-9:.6e} to={at:.6e}"
         meas += [f"meas tran i_{s} avg i({s}) {window}" for s in SUPPLIES]
-    if stop_ns >= VALID_NS:
         echoes += [f'echo "{n}_v = $&{n}_v"' for n in code_nodes]
         echoes += [f'echo "i_{s} = $&i_{s}"' for s in SUPPLIES]
-    saves = "v(vs) v(vr) v(rampc) v(rampf) v(out) " + " ".join(f"i({s})" for s in SUPPLIES) + " " + \
-        " ".join(f"v({n})" for n in code_nodes)
+        saves = "v(vs) v(vr) v(rampc) v(rampf) v(out) " + " ".join(f"i({s})" for s in SUPPLIES) + " " + \
+            " ".join(f"v({n})" for n in code_nodes)
+    else:
+        saves = "v(vs) v(vr)"
     control = "\n".join([
         ".control",
         "set num_threads=1",
@@ -135,6 +142,7 @@ def deck(setup, vpd, trim, stop_ns, cosim):
         f"tran 0.1n {stop_ns * 1e-9:.6e} 0 0.5n",
         *meas,
         *echoes,
+        *extra,
         ".endc",
     ])
     return "\n".join([
@@ -160,33 +168,34 @@ def default_trim(setup):
 
 
 def held(setup, vpd, trim, cosim, tag):
-    found = spice_run.run(deck(setup, vpd, trim, HELD_NS + 2.0, cosim), setup.dir, tag)
+    """VS at the end of the sample phase, from one column on ideal ramps."""
+    found = spice_run.run(deck(setup, vpd, trim, HELD_NS + 2.0, cosim, "placement.sp"), setup.dir, tag)
     return spice_run.need(found, ["vin_held"], tag)[0]
 
 
 def place(setup, vin, trim, cosim):
-    """Pixel level that puts VS at vin after sampling, by secant steps on short runs."""
+    """Pixel level that puts VS at vin after sampling, by secant steps on short runs.
+
+    Returns the level and the slope of VS against it at the last step."""
     vpd = min(max(setup.vdd - (VCL - vin) / PATH_GAIN, 0.0), setup.vdd + VPD_ABOVE)
     seen = []
-    for step in range(6):
+    slope = PATH_GAIN
+    for step in range(8):
         progress(f"placement run {step + 1}, pixel level {vpd:.5f} V")
         vs = held(setup, vpd, trim, cosim, f"place{step}")
         seen.append((vpd, vs))
-        if abs(vs - vin) < 0.1 * LSB:
-            return vpd
         if len(seen) >= 2 and seen[-1][0] != seen[-2][0]:
             slope = (seen[-1][1] - seen[-2][1]) / (seen[-1][0] - seen[-2][0])
-        else:
-            slope = PATH_GAIN
         if slope <= 0:
             raise spice_run.SpiceError(f"VS does not follow the pixel level (slope {slope:.3f})")
+        if abs(vs - vin) < AIM_LSB * LSB:
+            return vpd, slope
         vpd = min(max(vpd + (vin - vs) / slope, 0.0), setup.vdd + VPD_ABOVE)
     raise spice_run.SpiceError(f"VS could not be placed at {vin:.4f} V: last {seen[-1][1]:.5f} V")
 
 
-def convert(setup, vin, trim, cosim, dark=False):
-    vpd = setup.vdd if dark else place(setup, vin, trim, cosim)
-    wall = time.time()
+def whole(setup, vpd, trim, cosim):
+    """One whole conversion: its held level and the bridges' code levels."""
     progress(f"conversion at {setup.name}, pixel level {vpd:.5f} V, trim code {trim}")
     found = spice_run.run(deck(setup, vpd, trim, STOP_NS, cosim), setup.dir, "conversion")
     names = ["vin_held", "vs_az", "vr_az", "valid_v"] + [f"i_{s}" for s in SUPPLIES] + [f"d{i}_v" for i in range(10)] + \
@@ -194,6 +203,21 @@ def convert(setup, vin, trim, cosim, dark=False):
     spice_run.need(found, names, "conversion")
     if found["valid_v"] < setup.vdd / 2:
         raise spice_run.SpiceError("the conversion never flagged valid")
+    return found
+
+
+def convert(setup, vin, trim, cosim, dark=False):
+    wall = time.time()
+    if dark:
+        found = whole(setup, setup.vdd, trim, cosim)
+    else:
+        vpd, slope = place(setup, vin, trim, cosim)
+        found = whole(setup, vpd, trim, cosim)
+        if abs(found["vin_held"] - vin) > PLACE_LSB * LSB:
+            # the whole circuit holds a little off the placement runs' level: step by the difference
+            progress(f"held level {found['vin_held']:.5f} V is {(found['vin_held'] - vin) / LSB:+.2f} LSB "
+                     f"from vin; converting again")
+            found = whole(setup, vpd + (vin - found["vin_held"]) / slope, trim, cosim)
     d = bits([found[f"d{i}_v"] for i in range(9, -1, -1)], setup.vdd)
     dc = bits([found[f"dc{i}_v"] for i in range(4, -1, -1)], setup.vdd)
     df = bits([found[f"df{i}_v"] for i in range(5, -1, -1)], setup.vdd)

@@ -28,13 +28,12 @@ def residuals(found):
 
 def run(setup, cosim):
     stop_ns = AZ2_RELEASE_NS + 2.0
-    text = conversion.deck(setup, setup.vdd, TRIM, stop_ns, cosim)
     at = f"{(AZ2_RELEASE_NS - 0.5) * 1e-9:.6e}"
     # differences taken here: an echoed level keeps six digits, 10 uV at 1.4 V
     extra = [f"meas tran vs_az2 find v(vs) at={at}", f"meas tran vr_az2 find v(vr) at={at}",
              "let az1_diff = vs_az - vr_az", "let az2_diff = vs_az2 - vr_az2",
              'echo "az1_diff = $&az1_diff"', 'echo "az2_diff = $&az2_diff"']
-    text = text.replace("\n.endc\n", "\n" + "\n".join(extra) + "\n.endc\n", 1)
+    text = conversion.deck(setup, setup.vdd, TRIM, stop_ns, cosim, extra=extra)
     conversion.progress(f"sample phase at {setup.name}, dark pixel")
     found = spice_run.run(text, setup.dir, "sample_phase")
     result = residuals(found)

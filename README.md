@@ -63,7 +63,7 @@ the drawn buffer on the wrong net) is caught by the buffer's LVS in that run; ho
 size of its switch) was caught by boundary in the CI run of commit 5293f3e and gives a held step of
 +9.7 LSB at T(7) (held_level run by hand on this circuit). The trim codes chosen at 27 C were 10 (tt),
 9 (ss) and 11 (ff). One whole-circuit conversion with the clocked comparator, its trim search and
-two placement runs takes about 15 to 20 minutes of one core.
+placement runs on one column takes about 12 minutes of one core.
 
 Not run yet: the crossings of the specification's ranges outside the four corners for the whole
 circuit. dac_timing was run at four crossings (fast and hot at 1.7 V, slow and cold at 1.9 V, and

@@ -415,6 +415,18 @@ to seven digits; both runs by hand of the deck that benches/sample_phase.py writ
 fault could catch nothing in the CI run of commit 3b9f348, because held_level is open at ss_85;
 it is aimed at boundary again.
 
+**Placement runs on ideal ramps.** Each placement run simulated the whole circuit through the
+sample phase, 150 to 175 s a run and two or three of them a conversion bench (CI run of commit
+3b9f348), although nothing on the ramp side moves in the sample phase: the logic holds the
+coarse DAC on T(31) and the fine DAC on F(16). benches/placement.sp runs one column, the pixel
+and the logic with the two ramps as sources at those levels, in about 8 s. The whole circuit's
+own held level then landed −0.017 LSB (tt) and −0.027 LSB (ff_85) from 0.9125 V, and each
+conversion bench took about 690 s against 1050 to 1240 s (signoff sim of the conversion bench at
+tt and ff_85, run by hand on the working tree of the commit that adds the deck). The conversion
+reads its own held level and converts once more from a corrected pixel level where it lands more
+than 0.25 LSB off. The buffer-offset bench's DC sweeps (about 180 s a run, 24 runs) now take
+4 mV steps over the held range and the two fine taps alone, about 43 s a run with equal figures.
+
 CI runs thirteen whole-circuit conversion benches (four boundary, four midscale, four dark and
 power), the sample-phase bench at four corners and the fine-phase replay at three points beside
 the block benches, and signoff/ramp_buf.toml (DRC, LVS, extraction, its step row and its LVS
