@@ -122,6 +122,11 @@ cload outl 0 10p
 set num_threads=1
 set wr_singlescale
 save v(mark_c) v(mark_f) v(vr) v(rampf) v(outl) v(fbl) vddc#branch
+* the loop buffer only serves the ac runs. In the transient its 1 f probe would hold fb at the
+* operating point with the loop open, an amplifier of some 80 db balanced on a knife edge whose
+* first move stops the run; there it is closed as a follower instead
+alter lbreak = 1e-9
+alter cbreak = 1e-15
 tran 20p 530n 0 50p
 meas tran idd_avg avg vddc#branch from=10n to=55n
 let idd_ua = idd_avg*1e6
@@ -129,6 +134,8 @@ echo "idd_ua = $&idd_ua"
 let held = v(vr)-v(rampf)
 wrdata buffer_coarse.txt v(mark_c) held
 wrdata buffer_fine.txt v(mark_f) v(rampf)
+alter lbreak = 1e6
+alter cbreak = 1
 ac dec 50 10k 1g
 let loop = -v(outl)/v(fbl)
 wrdata buffer_loop10.txt loop

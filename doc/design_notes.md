@@ -129,6 +129,84 @@ mirrors of 48, 40, 36, 34 and 32 um; longer cascodes, which took ff_85 to +0.29 
 capacitors left the schematic with the drawn buffer; on the schematic the buffer bench moved by
 under 1 % without them.
 
+**Where the buffer_offset extremes sit.** On the extraction, OUT − IN over T(1) to VRH is
+−111.6 to −15.3 uV at ss_85 and −68.3 to +115.7 uV at ff_85 (−50.4 to +37.1 at tt, −51.6 to +10.2
+at ss_m20). The extremes sit at the low end on the PMOS side of the handover (minimum at 0.508 V
+at ss_85, 0.504 V at ff_85) and just above the handover on the NMOS side (maximum at 0.90 V at
+ff_85). Above 0.95 V the offset falls again, by 55 uV at ss_85 up to 1.41 V. In the DC operating
+points the summing stage holds its floating-pair current at 120 to 126 uA over the whole range,
+but the bottom mirror carries that current plus half the PMOS pair's, 168 uA at 0.42 V and 124 uA
+at 0.93 V (ss_85). Its gate therefore falls by 36 mV across the handover, while the output NMOS's
+gate, set by the quiescent current, falls by 15 mV. mirror_gate − gate_n is +20 mV at the low end
+and +2.5 mV at 0.93 V (ss_85), and +5 to −9 mV at ff_85. The floating copy then splits its current
+unlike the class-AB pair (64:55 against 48:74 uA at ss_85), so sum_l − gate_p is +38 mV at the low
+end. The cascodes pass 1/39 and 1/45 of these differences to fold_l − fold_r (0.97 mV) and
+mirror_l − mirror_r (0.44 mV). The top sources turn 0.97 mV into −27 nA and the mirror turns
+0.44 mV into +13 nA, and the 40 nA total against the pairs' gm is the −107 uV. At ff_85 the top
+sources have 0.233 V across them against a 0.175 V saturation voltage (the output PMOS leaves only
+0.41 V below VDD for the top sources and cascodes), so their output conductance is 76 uS against
+29 uS at ss_85. The same gate difference costs about three times the offset there, which is why
+ff_85 spans 184 uV and ss_85 96 uV. Above the handover the output devices' gates follow OUT (gate_p
+by −40 mV, gate_n by −11 mV from 0.93 to 1.38 V at ss_85) while the mirror side stays, which gives
+the slope at the top end. The step of the mirror current across the handover is therefore the
+main term, not a 0.01 to 0.02 mV remainder.
+
+**Attempt on the offset: longer top sources, wider cascodes, a wider mirror (not kept).** Top
+sources and their reference at L = 0.8 um with 1.6 times the width (153.6/0.8 um), the top
+cascodes at 144/0.3 um with their bias diode unchanged, so that the cascodes take less of the
+headroom, and the LVT mirror at 36.8/1 um to centre the curve. Swept first on the extracted
+netlist with the sizes edited: top L alone took the ff_85 span from 184 to 141 uV, and each 0.1
+of mirror width moved the curve by about +40 uV at ss_85 and +55 uV at ff_85. Drawn, extracted and
+run with signoff sim, buffer_offset met at every corner: −36.1 to +16.6 uV (tt), −40.9 to −0.6
+(ss_m20), −78.5 to −12.5 (ss_85) and −39.7 to +69.1 uV (ff_85), and signoff/ramp_buf.toml passed.
+It was not kept. The buffer bench's transient stopped within the first picosecond at tt, ss_85
+and ff_85 ("Timestep too small" at ibias_loop or vhold), so its rows gave no figure; the cause was
+the bench's (below). And held_level at ss_85 and co = 30 went from −0.316 to −0.463 LSB, with RAMPF 0.80
+mV from its settled level at the read before the hold. The larger cascode gates load casc_p,
+whose recovery carries part of that tail (below). held_level at co = 30 was −0.235 (ss_m20), +0.081 (tt) and
++0.278 LSB (ff_85). buffer_offset stays missed at −0.112 LSB (ss_85) and +0.116 LSB (ff_85) with
+the cell as it is. With the two earlier attempts in the entry above (the mirror's width, longer
+cascodes), three attempts are recorded.
+
+**held_level at ss_85 and T(16): RAMPF is unsettled at the hold, not at the read.** The waveforms
+of the bench (extracted buffers, schematic rest) show RAMPF back within 0.011 mV of its tap by
+99.5 ns, where VR is read. RAMPF is off at 59.5 ns, where RAMPC is read. The coarse
+tap makes 41 to 45 ns, RAMPC settles with a 2 to 3 ns time constant and is within 0.01 mV of its
+final level by 59.5 ns, and RAMPF is kicked by −2.06 mV through the CJ array at 48 ns, crosses
+zero at 52 ns, and stands at +1.05 mV at 55 to 57 ns, +0.66 mV at 59.5 ns and +0.53 mV at the hold
+edge (60.3 ns), a tail of about 6 ns. After the hold opens the CJ carries RAMPF's return to F(16)
+onto VR, about 0.9 × 0.53 mV, and the switch adds −0.19 mV: step_lsb −0.79 and held_lsb −0.71.
+The same error reaches a conversion, since the fine ramp is referred to the settled F(16), so the
+bench reads at the right instants. Before the hold RAMPF drives the 9 pF array against the stiff
+RAMPC as well as its 10 pF, and the tail follows the fine buffer's top cascode bias: casc_p is
+kicked by −0.68 mV through the cascodes' gates at 50 ns and still sits +0.27 mV high at the hold,
+and +0.09 mV at 70 ns (casc_n +0.20 mV at the hold). Once the hold opens RAMPF recovers from a
+larger kick within 3 ns. T(16) alone misses because the middle tap of the coarse string has the
+highest source resistance, so its make is the slowest and the kick the latest. At ss_85 (high
+resistors, slow devices, 85 C) that leaves the least time. ss_m20 at T(16) reads −0.37 LSB by the
+same mechanism. Three attempts, each on the extracted netlist of the drawn cell with the change
+added to it (held_level at ss_85, T(16), the bank opening together, signoff sim run by hand):
+- 2 pF capacitors from casc_p to VDD and from casc_n to ground: −0.58 LSB (rampf_lsb −0.67 to
+  −0.51).
+- 2 pF across each bias resistor instead (casc_p_low to VDD, casc_n_low to ground), which leaves
+  the diodes' 1/gm, not the resistors' 25 to 30 kohm, at the bias nodes: −0.57 LSB; with 1 pF on
+  the bias nodes as well, −0.59 LSB.
+- The two Miller capacitors at 0.65 pF and at 1.15 pF in place of 0.9 pF: −0.55 LSB, with RAMPC
+  itself 0.57 mV short of its tap at the read; and −0.66 LSB with RAMPC 1.3 mV past it.
+The cascode bias carries about a quarter of the tail; the rest is the fine buffer's own closed-loop
+recovery from the CJ kick, which overshoots to +1.05 mV and is not back by the hold edge. No
+attempt met the row, none was kept, and held_level stays open at −0.71 LSB (ss_85, T(16)).
+
+**The buffer bench stopped at its first time step with a changed cell.** The third buffer, which
+serves only the loop analyses, sat open-loop in the transient: its 1 F probe held FB at the
+operating point, so an amplifier of some 80 dB was balanced on a knife edge, and with the cell of
+the offset attempt above the run stopped within 0.5 ps ("Timestep too small" at ibias_loop). Fix:
+the deck closes that buffer as a follower for the transient (1 nH break, 1 fF probe) and opens it
+again for the ac runs. The rows came back with the attempt's cell (coarse_settling 0.177 LSB at
+tt and 0.912 V against 0.073 with the cell in cells/, a third reason not to keep it), and with the
+cell in cells/ the figures at tt and 0.912 V are equal to the CI run of commit 3b9f348 to every
+printed digit.
+
 ## Column
 
 **Regular PMOS mirrors far off their design point.** Regular PMOS at L >= 0.5 um has a threshold
