@@ -36,10 +36,10 @@ xm1p o1a gp t1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58
 xm1n o1b gn t1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ l=0.5 holds the gain down to the lowest gate level
 xr1a o1a VSS VSS sky130_fd_pr__res_high_po_0p35 l=25 $ 29 kohm, sets the gain; more slows the staircase
 xr1b o1b VSS VSS sky130_fd_pr__res_high_po_0p35 l=25 $ 29 kohm, sets the gain; more slows the staircase
-xd1a o1a o1a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ common-mode clamp; small area, its gate load slows the staircase
-xd1b o1b o1b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ common-mode clamp; small area, its gate load slows the staircase
-xx1a o1a o1b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ equal to the diode: cancels it differentially
-xx1b o1b o1a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ equal to the diode: cancels it differentially
+xd1a o1a o1a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ common-mode clamp; 4 um: its gate load slows o1, which must settle by the strobe
+xd1b o1b o1b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ common-mode clamp; 4 um: its gate load slows o1, which must settle by the strobe
+xx1a o1a o1b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the diode: cancels it differentially
+xx1b o1b o1a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to the diode: cancels it differentially
 xkp INP o1b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ cancels the pair's gate charge change on vs as it leaves a steered state
 xkn INN o1a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ the same on vr
 
@@ -71,8 +71,8 @@ xk3n st ckd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * strongarm latch, nmos inputs at vl
 xl0 ls st VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch, regenerates within 4.5 ns at ss_m20
-xl1a da x2a ls VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ area for offset over the first-stage gain
-xl1b db x2b ls VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ area for offset over the first-stage gain
+xl1a da x2a ls VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um for offset over the first-stage gain; l=0.5: less gate load on o1, faster latch at ss_m20
+xl1b db x2b ls VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um for offset over the first-stage gain; l=0.5: less gate load on o1, faster latch at ss_m20
 xl2a la lb da VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ regeneration, area for offset
 xl2b lb la db VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ regeneration, area for offset
 xl3a la lb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration

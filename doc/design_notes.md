@@ -339,6 +339,55 @@ that is zero at the start, so its node had no DC path. Fix: 1 Gohm from that nod
 which takes 0.01 % of its charge over the 100 ns; the operating point then converges directly
 (column bench run by hand at tt with an operating point only).
 
+**Resolution missed once the staircase's taps made 4 ns after the edge.** comparator_resolution
+read 0.13 LSB at ss_m20 and 0.10 to 0.12 LSB at ff_85 (6 of 12 points). The last tap makes at
+574.2 ns and the strobe rises 14.6 ns after the edge at ss_m20 (4.5 ns after the falling edge:
+3.7 ns in the 200 kohm/40 fF delay and its inverter, 0.8 ns in the NOR) and 13.7 ns at ff_85, so
+the front end has 10.4 ns (9.5 ns at ff_85) to settle and the latch 4.4 ns (5.3 ns) until out must
+be high at 589 ns. Waveforms of a copy of the bench (first-stage outputs, latch inputs and nodes)
+at ss_m20, 0.45 V (0.127 mV needed) and ff_85, 1.39 V (0.124 mV) split the overdrive so:
+- Settling at the strobe instant, latch held in precharge: 5.25 % of the 1 mV step is still
+  missing at ss_m20 (2.0 % the input's 2.7 kohm into 1 pF, 3.25 % the first stage, whose
+  differential output settles with about 1.7 ns), 8.5 % at ff_85 (3.3 % and 5.2 %), because the
+  strobe comes 0.9 ns earlier there. The earlier steps of the staircase leave less than 1 uV.
+- Regeneration, ss_m20 only: at the threshold out reached 90 % 4.35 ns after the strobe, of which
+  1.4 ns discharge da, db, la and lb, 2.6 ns regenerate with la and lb hanging at 0.66 V (the
+  regular PMOS of about 1 V threshold and the NMOS near its own at 1.7 V and -20 C, a time constant
+  of about 0.5 ns) and 0.36 ns pass the set-reset latch and output. With the last tap 8 ns
+  earlier (input settled) 0.025 mV decides right and 0.05 mV decides in time, so regeneration
+  costs about 25 uV. At ff_85 out is high 2.0 ns after the strobe, 4.2 ns before the read.
+- The staircase's own zero: with settled taps both corners decide right only from 0.025 mV past the
+  ramp's trip reading. At equal input the latch inputs differ by 136 uV (about 40 uV at the input)
+  between the slow ramp near its trip and the staircase; the same staircase moved to 2454 ns reads
+  as at 574 ns, so it follows the input's recent history, not time. Its mechanism was not traced
+  further.
+- Strobe timing: the 200 kohm/40 fF node swings only 0.56 to 1.13 V in a 10 ns half period at
+  ss_m20, so a later strobe from a larger resistor is not available (250 kohm left the latch in
+  evaluation for good), and an earlier one costs settling at ff_85, where the margin was least.
+
+The fix is in the loads of the first-stage outputs and the latch's speed. Probes in the copy of
+the bench, one point each, ruled out LVT devices in the latch: LVT cross-coupled PMOS gave about 0.08
+LSB at ss_m20 but 0.17 LSB at ff_85, and LVT cross-coupled NMOS (over attempt 1) 0.02 and 0.12 LSB,
+the staircase's zero moving away from the ramp's at ff_85 (these two, at 0.45 and 1.39 V, read the trip within one
+strobe step, 0.02 LSB, of the bench's); over attempt 1, a 4/0.3 um PMOS pair gave 0.087 and
+0.091 LSB and an 8/0.15 um tail switch 0.096 and 0.014 LSB (ss_m20 at 0.9125 V, ff_85 at 1.39 V). The attempts, each run as the row at all corners and
+levels:
+- Attempt 1: diode and cross-coupled NMOS loads of 4/0.5 um instead of 8/0.5 um. The first stage's
+  residual at the strobe fell from 5.25 to 3.87 % at ss_m20 and from 8.5 to 6.3 % at ff_85, its
+  output level moved from 0.425 to 0.428 V and 0.370 to 0.387 V. Row: ss_m20 0.071, 0.119 and
+  0.100 LSB, ff_85 0.062, 0.065 and 0.100 LSB, the rest at most 0.042; one point outside, ss_m20 at
+  0.9125 V, decided late (out part-way at 589 ns). Its other rows: column_offset at tt 0.57, 0.58
+  and 0.51 mV, comparator_noise at most 270 uV, comparator_kick 1.40 LSB at ss_m20 and 0.18 LSB at
+  ff_85 at 0.9125 V.
+- Attempt 2, the cell in cells/: latch inputs of 16/0.5 um instead of 16/1 um, less gate load on
+  the storage capacitors and first-stage outputs and a faster discharge of da and db. Row: 0.024,
+  0.032, 0.019 LSB at tt; 0.059, 0.062, 0.062 at ss_m20; 0.019, 0.042, 0.047 at ss_85; 0.035,
+  0.038, 0.025 at ff_85 (0.45, 0.9125 and 1.39 V), all met; out is high 1.8 ns before the edge at
+  ss_m20. The cell's other rows, run after it: column_offset at tt 0.76, 0.75 and 0.69 mV (from
+  0.66, 0.69 and 0.55); comparator_noise at most 287 uV (ss_85, 0.45 V; ff_85 285 to 287 uV, from
+  249); comparator_kick 1.32 LSB at ss_m20 and 0.19 LSB at ff_85 at 0.9125 V (from 1.32 and 0.18).
+  The whole-circuit conversion benches were not run on this cell.
+
 ## Ramp DACs
 
 **No dead time between hold and taps.** A plain inverter moves a tap gate about 0.1 ns after the
