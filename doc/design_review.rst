@@ -121,7 +121,7 @@ row marked pending stands in signoff/pending with its reason.
      - PMOS switch 8/0.5 um for the held levels above 1.0 V; a ramp-side dummy on HOLD for the
        bank opening on the same step. Five further attempts at a lone column's step
        (doc/design_notes.md) were not adopted.
-     - Rows held_level (T(1) to T(30), every corner, the bank in place) and hold_pedestal. held_level met at tt, ss_m20 and ff_85 (−0.37 to +0.27 LSB) and open at ss_85 (−0.71 LSB at T(16), RAMPF still recovering); hold_pedestal open (+1.53 LSB at ss_m20). Pending. (signoff sim runs of this tree at every corner, unless named)
+     - Rows held_level (T(1) to T(30), every corner, the bank in place) and hold_pedestal. held_level met at tt, ss_m20 and ff_85 and open at ss_85 (−0.70 LSB at T(16): RAMPF, kicked through the CJ array, is 0.53 mV from F(16) at the hold edge; three attempts on the fine buffer recorded); hold_pedestal open (+1.19 LSB at ss_m20). Pending. (CI run of commit 000ab56)
    * - L3
      - The coarse buffer's offset enters every held level, 0.1 to 0.7 mV against 0.10 LSB.
      - Medium
@@ -134,7 +134,7 @@ row marked pending stands in signoff/pending with its reason.
      - Auto-zeroed PMOS LVT first stage and a StrongARM latch with a NOR set-reset latch, strobed
        inside each step; AZ2 released in a precharge phase; sampler dummies of 0.83 and 0.9 of
        their switches.
-     - Rows comparator_resolution, column_offset, comparator_noise, comparator_kick. column_offset 0.66, 0.69 and 0.55 mV at tt; comparator_noise 249 uV worst (ff_85); comparator_resolution 0.024 to 0.088 LSB at tt and 0.042 to 0.084 at ss_85, open at ss_m20 (0.13) and ff_85 (0.10 to 0.12); comparator_kick open. The two-stage item left signoff/pending. (signoff sim runs of this tree at every corner, unless named)
+     - Rows comparator_resolution, column_offset, comparator_noise, comparator_kick. With first-stage NMOS loads of 4/0.5 um and a 16/0.5 um latch pair (the front end settles further by the strobe and the latch regenerates sooner at ss_m20): comparator_resolution 0.062 LSB worst (ss_m20), met at all twelve points; column_offset 0.69 to 0.76 mV at tt; comparator_noise 287 uV worst (ss_85); comparator_kick open (1.32 LSB, ss_m20). The two-stage item left signoff/pending. (CI run of commit 000ab56)
    * - L5
      - coarse_settling and comparator_kick open; the column bench's operating point converged
        only through the transient fallback.
@@ -155,7 +155,7 @@ row marked pending stands in signoff/pending with its reason.
      - Progress lines with elapsed time for each step; KLU and a 0.5 ns step ceiling in the
        whole-circuit deck (a third shorter each, figures equal to seven digits). The clocked
        comparator doubled a conversion's time.
-     - Row power (analog part) and CI's wall time. The analog part read 2.73 to 3.98 mW over the dark conversions, 3.33 mW at tt; a whole conversion took 650 to 750 s of one core on 8 loaded cores. The CI run of commit 3b9f348 took 3689 s on 8 cores (signoff sim runs of this tree at every corner for the rest)
+     - Row power (analog part) and CI's wall time. The analog part read 2.73 to 3.98 mW over the dark conversions, 3.33 mW at tt; a whole conversion took 650 to 750 s of one core on 8 loaded cores. The CI run of commit 3b9f348 took 3689 s on 8 cores; with the placement runs on one column (8 s against 150 to 175 s each) and a lighter buffer-offset bench, the CI run of commit 000ab56 took 3800 s with the boundary rerun of the hold fault (733 s), which the earlier run had not made (signoff sim runs of this tree at every corner for the rest)
    * - L8
      - Benches stepped the tap lines faster than the circuit does.
      - Medium

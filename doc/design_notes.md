@@ -557,7 +557,16 @@ than 0.25 LSB off. The buffer-offset bench's DC sweeps (about 180 s a run, 24 ru
 CI runs thirteen whole-circuit conversion benches (four boundary, four midscale, four dark and
 power), the sample-phase bench at four corners and the fine-phase replay at three points beside
 the block benches, and signoff/ramp_buf.toml (DRC, LVS, extraction, its step row and its LVS
-fault) in about a minute. The clean-clone CI run of commit 3b9f348 took 3689 s on 8 cores. Earlier
+fault) in about a minute. The clean-clone CI run of commit 3b9f348 took 3689 s on 8 cores, and
+that of commit 000ab56 3800 s: 3004 s for the specification rows (21358 s of one core: the eight
+conversion benches 6214 s, about 777 s each with all cores loaded, the buffer bench 4581 s in 28
+runs, the dark conversions 2871 s, the fine-phase replay 1303 s, the buffer-offset bench 1235 s),
+733 s for the hold fault's boundary rerun, which the earlier run did not make, and about a minute
+for signoff/ramp_buf.toml. The rows start in the order of the configuration, so the fine-phase
+replay, the last project row, started at 2480 s and set the end; at twice this wall time CI would
+come near its 120-minute limit. Still to cut: the order of the project rows (the longest first),
+the buffer bench's transient, which every one of its 28 runs makes although eight of them serve
+only a phase margin, and the whole conversion itself. Earlier
 runs: 1556 s (commit f5e1213, before its fault patch was current) and 2189 s (commit 5293f3e, with
 the fault's four conversions, 582 s), both with the five-stage comparator.
 
