@@ -207,17 +207,14 @@ def whole(setup, vpd, trim, cosim):
 
 
 def convert(setup, vin, trim, cosim, dark=False):
+    vpd, slope = (setup.vdd, None) if dark else place(setup, vin, trim, cosim)
     wall = time.time()
-    if dark:
-        found = whole(setup, setup.vdd, trim, cosim)
-    else:
-        vpd, slope = place(setup, vin, trim, cosim)
-        found = whole(setup, vpd, trim, cosim)
-        if abs(found["vin_held"] - vin) > PLACE_LSB * LSB:
-            # the whole circuit holds a little off the placement runs' level: step by the difference
-            progress(f"held level {found['vin_held']:.5f} V is {(found['vin_held'] - vin) / LSB:+.2f} LSB "
-                     f"from vin; converting again")
-            found = whole(setup, vpd + (vin - found["vin_held"]) / slope, trim, cosim)
+    found = whole(setup, vpd, trim, cosim)
+    if not dark and abs(found["vin_held"] - vin) > PLACE_LSB * LSB:
+        # the whole circuit holds a little off the placement runs' level: step by the difference
+        progress(f"held level {found['vin_held']:.5f} V is {(found['vin_held'] - vin) / LSB:+.2f} LSB "
+                 f"from vin; converting again")
+        found = whole(setup, vpd + (vin - found["vin_held"]) / slope, trim, cosim)
     d = bits([found[f"d{i}_v"] for i in range(9, -1, -1)], setup.vdd)
     dc = bits([found[f"dc{i}_v"] for i in range(4, -1, -1)], setup.vdd)
     df = bits([found[f"df{i}_v"] for i in range(5, -1, -1)], setup.vdd)
