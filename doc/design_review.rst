@@ -155,7 +155,7 @@ row marked pending stands in signoff/pending with its reason.
      - Progress lines with elapsed time for each step; KLU and a 0.5 ns step ceiling in the
        whole-circuit deck (a third shorter each, figures equal to seven digits). The clocked
        comparator doubled a conversion's time.
-     - Row power (analog part) and CI's wall time. The analog part read 2.73 to 3.98 mW over the dark conversions, 3.33 mW at tt; a whole conversion took 650 to 750 s of one core on 8 loaded cores. The CI run of commit 3b9f348 took 3689 s on 8 cores; with the placement runs on one column (8 s against 150 to 175 s each) and a lighter buffer-offset bench, the CI run of commit 000ab56 took 3800 s with the boundary rerun of the hold fault (733 s), which the earlier run had not made (signoff sim runs of this tree at every corner for the rest)
+     - Row power (analog part) and CI's wall time. The analog part read 2.73 to 3.98 mW over the dark conversions, 3.33 mW at tt; a whole conversion took 650 to 750 s of one core on 8 loaded cores. The CI run of commit 3b9f348 took 3689 s on 8 cores; with the placement runs on one column (8 s against 150 to 175 s each) and a lighter buffer-offset bench, the CI run of commit 000ab56 took 3800 s with the boundary rerun of the hold fault (733 s), which the earlier run had not made, and that of commit 9d6e022 3888 s (signoff sim runs of this tree at every corner for the rest)
    * - L8
      - Benches stepped the tap lines faster than the circuit does.
      - Medium

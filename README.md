@@ -20,8 +20,9 @@ output, 1 LSB = 1.0 mV.
 
 ## Results
 
-The figures below are from the CI run of commit 000ab56 on a clean clone (`bash .ci/run`, which runs
-`signoff run` on signoff/illstair.toml and signoff/ramp_buf.toml, 3800 s on 8 cores, exit 0).
+The figures below are from the CI run of commit 9d6e022 on a clean clone (`bash .ci/run`, which runs
+`signoff run` on signoff/illstair.toml and signoff/ramp_buf.toml, 3888 s on 8 cores, exit 0); the
+CI run of commit 000ab56, the same circuit and benches, gave the same figures.
 signoff/illstair.toml ended SIGNOFF OPEN (every failing row is in signoff/pending, and the planted
 hold fault was caught by boundary) and signoff/ramp_buf.toml SIGNOFF PASS. The fine-ramp buffer is
 drawn (layout/ramp_buf.tcl), and every figure of a bench that uses either ramp buffer, both being

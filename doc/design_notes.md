@@ -564,8 +564,11 @@ runs, the dark conversions 2871 s, the fine-phase replay 1303 s, the buffer-offs
 733 s for the hold fault's boundary rerun, which the earlier run did not make, and about a minute
 for signoff/ramp_buf.toml. The rows start in the order of the configuration, so the fine-phase
 replay, the last project row, started at 2480 s and set the end; at twice this wall time CI would
-come near its 120-minute limit. Still to cut: the order of the project rows (the longest first),
-the buffer bench's transient, which every one of its 28 runs makes although eight of them serve
+come near its 120-minute limit. With the project rows put longest-first (commit 586876d) CI took
+4906 s (3945 s for the rows, 897 s for the fault), and 3888 s (2937 s and 895 s) in the run of
+commit 9d6e022, which changed only conversion.py's structure: the order gained about 70 s on the
+rows, and the spread between runs on this machine is larger than that. Still to cut: the buffer
+bench's transient, which every one of its 28 runs makes although eight of them serve
 only a phase margin, and the whole conversion itself. Earlier
 runs: 1556 s (commit f5e1213, before its fault patch was current) and 2189 s (commit 5293f3e, with
 the fault's four conversions, 582 s), both with the five-stage comparator.
