@@ -5,15 +5,19 @@ Reads the files that benches/buffer.sp writes with wrdata into the run folder
 and prints settle_ns, settle_005_ns, coarse_residual_lsb, phase_margin and
 phase_margin_19p as "name = number" lines. Each step record carries a marker
 that falls from 1 to 0 (and rises again) with the select edges, and times are
-counted from those edges.
+counted from those edges. The deck prints in its log (run.log) which step
+records it made: 2 both, 1 the coarse step alone, 0 none (the loop alone).
 """
 
 import os
+import re
 import sys
-import warnings
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from records import MeasurementError, load_table  # noqa: E402
 
 LSB = 1.0e-3
 # every step in the deck is followed by at least this long a quiet stretch
@@ -26,30 +30,9 @@ HOLD_INSTANT = 20e-9
 MARK = 0.5
 
 
-class MeasurementError(Exception):
-    pass
-
-
 def load_columns(path, columns):
     """Numeric table of a wrdata file, with exactly `columns` columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: missing")
-    try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore")
-            data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path}: not a numeric table ({error})") from None
-    if data.size == 0 or data.shape[0] < 3:
-        raise MeasurementError(f"{path}: empty")
-    if data.shape[1] != columns:
-        raise MeasurementError(f"{path}: {data.shape[1]} columns, expected {columns}")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: values that are not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: first column does not increase")
-    return data
+    return load_table(path, lambda count: count == columns, columns)
 
 
 def settle_time(t, v, final, band):
@@ -146,20 +129,34 @@ def coarse_residual(data):
     return abs(held - final) / LSB
 
 
+def step_records(log):
+    """The deck's count of step records from its log: 0, 1 (coarse) or 2 (coarse and fine)."""
+    path = Path(log)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    found = re.findall(r"(?m)^steps = (\S+)\s*$", path.read_text(errors="replace"))
+    if len(found) != 1 or found[0] not in ("0", "1", "2"):
+        raise MeasurementError(f"{path}: no single 'steps = 0, 1 or 2' line")
+    return int(found[0])
+
+
 def main(folder="."):
     folder = Path(folder)
     try:
-        fine = load_columns(folder / "buffer_fine.txt", 3)
-        coarse = load_columns(folder / "buffer_coarse.txt", 3)
+        steps = step_records(folder / "run.log")
         loop10 = load_columns(folder / "buffer_loop10.txt", 3)
         loop19 = load_columns(folder / "buffer_loop19.txt", 3)
         figures = {
-            "settle_ns": fine_settling(fine, 0.25 * LSB) * 1e9,
-            "settle_005_ns": fine_settling(fine, 0.05 * LSB) * 1e9,
-            "coarse_residual_lsb": coarse_residual(coarse),
             "phase_margin": phase_margin(loop10[:, 0], loop10[:, 1] + 1j * loop10[:, 2]),
             "phase_margin_19p": phase_margin(loop19[:, 0], loop19[:, 1] + 1j * loop19[:, 2]),
         }
+        if steps >= 1:
+            coarse = load_columns(folder / "buffer_coarse.txt", 3)
+            figures["coarse_residual_lsb"] = coarse_residual(coarse)
+        if steps == 2:
+            fine = load_columns(folder / "buffer_fine.txt", 3)
+            figures["settle_ns"] = fine_settling(fine, 0.25 * LSB) * 1e9
+            figures["settle_005_ns"] = fine_settling(fine, 0.05 * LSB) * 1e9
     except MeasurementError as error:
         print(f"buffer.py: {error}", file=sys.stderr)
         return 1

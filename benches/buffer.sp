@@ -1,7 +1,12 @@
 ramp buffers joined by the bank, driven from the dac cells, step and loop analyses
 .include benches/sources.spice
 .include benches/bank.spice
-.param vcm=0.912
+.param vcm=0.912 fine=1
+* which step records the run makes: 2 the coarse step and the fine steps, 1 the coarse step alone
+* (fine=0), 0 none. Only coarse_phase_margin asks for the ends of the input range (0.400 and
+* 1.424 V, outside the held range T(1) to T(31)), and it needs the loop alone
+.csparam held_range={(vcm > 0.416) && (vcm < 1.408)}
+.csparam fine_steps={fine}
 * the coarse step lands on the tap nearest vcm, from the tap above it, or from t(30) onto t(31)
 .param co={min(floor((vcm-vrl_v)/0.032+0.5),31)}
 .param cfrom={ternary_fcn(co<31, co+1, 30)}
@@ -100,9 +105,11 @@ xdf vfl vfh lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo sf15 sf16 lo lo lo lo l
 xbc tapc rampc rampc ibias_bc vdd_c 0 ramp_buf
 xbf tapf rampf rampf ibias_bf vdd_f 0 ramp_buf
 vhold hold 0 0
+* the bank's holds on their own line, closed with the column's
+vbank_hold bank_hold 0 0
 * the bank sits on avdd: a node named like the vdd parameter becomes that parameter two subcircuit levels down under the HSPICE-compatible mode, and the bank's cells would float
 vbank avdd vdd 0
-xbank rampc rampf hold avdd 0 bank
+xbank rampc rampf bank_hold avdd 0 bank
 xh rampc vr rampf hold vdd 0 coarse_hold
 xcvr vr 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ comparator input, as in the bank
 
@@ -125,15 +132,27 @@ save v(mark_c) v(mark_f) v(vr) v(rampf) v(outl) v(fbl) vddc#branch
 * the loop buffer only serves the ac runs. In the transient its 1 f probe would hold fb at the
 * operating point with the loop open, an amplifier of some 80 db balanced on a knife edge whose
 * first move stops the run; there it is closed as a follower instead
-alter lbreak = 1e-9
-alter cbreak = 1e-15
-tran 20p 530n 0 50p
-meas tran idd_avg avg vddc#branch from=10n to=55n
-let idd_ua = idd_avg*1e6
-echo "idd_ua = $&idd_ua"
-let held = v(vr)-v(rampf)
-wrdata buffer_coarse.txt v(mark_c) held
-wrdata buffer_fine.txt v(mark_f) v(rampf)
+let steps = held_range*(1 + fine_steps)
+echo "steps = $&steps"
+if steps > 0.5
+  alter lbreak = 1e-9
+  alter cbreak = 1e-15
+  * a 100 ps ceiling: against 50 ps the residual at the hold moves by 0.001 lsb and the
+  * settling time by 0.02 ns, in half the time
+  if steps > 1.5
+    tran 20p 530n 0 100p
+  else
+    tran 20p 215n 0 100p
+  end
+  meas tran idd_avg avg vddc#branch from=10n to=55n
+  let idd_ua = idd_avg*1e6
+  echo "idd_ua = $&idd_ua"
+  let held = v(vr)-v(rampf)
+  wrdata buffer_coarse.txt v(mark_c) held
+  if steps > 1.5
+    wrdata buffer_fine.txt v(mark_f) v(rampf)
+  end
+end
 alter lbreak = 1e6
 alter cbreak = 1
 ac dec 50 10k 1g

@@ -78,7 +78,6 @@ meas tran t_h when v(xh.h)=$s_half rise=1
 meas tran i_on find i(vvr_dc) at=50n
 * the comparator on vr and vs kicks them every clock, so each pair of reads falls at the same
 * phase of clk, 1 ns before a strobe, a whole number of periods apart
-meas tran vr_0 find v(vr) at=83n
 meas tran vr_a find v(vr) at=163n
 meas tran vr_b find v(vr) at=1663n
 meas tran vr_c find v(vr) at=1690n
@@ -97,7 +96,6 @@ let t_end = 20n*floor(t_trip/20n) + 2.5n
 meas tran vs_end find v(vs) at=t_end
 let ron = 10m/abs(i_on)
 let t_off = 1e9*(max(t_hb, t_h) - t_hold)
-let step = 1000*(vr_a - vr_0)
 let droop = 1000*abs(vr_b - vr_a)
 let alpha = (vr_d - vr_c)/(rf_d - rf_c)
 let cj = 1u*100n/(cj_b - cj_a)
@@ -114,7 +112,6 @@ if t_trip > 520n
   echo "kick_comparator_lsb = $&kick_cmp"
   echo "vs_leak_lsb = $&vs_leak"
   echo "hold_off_ns = $&t_off"
-  echo "hold_step_lsb = $&step"
   echo "c_vr_ff = $&cvr"
   echo "alpha = $&alpha"
 else

@@ -119,7 +119,9 @@ def deck(setup, vpd, trim, stop_ns, cosim, source="conversion.sp", extra=()):
     # VS - VR just before the first auto-zero release, which becomes the comparator's zero
     meas = [f"meas tran vs_az find v(vs) at={(AZ_RELEASE_NS - 0.5) * 1e-9:.6e}",
             f"meas tran vr_az find v(vr) at={(AZ_RELEASE_NS - 0.5) * 1e-9:.6e}"]
-    echoes = ['echo "vs_az = $&vs_az"', 'echo "vr_az = $&vr_az"']
+    # the difference taken here: an echoed level keeps six digits, 10 uV at 1.4 V
+    meas.append("let az_diff = vs_az - vr_az")
+    echoes = ['echo "vs_az = $&vs_az"', 'echo "vr_az = $&vr_az"', 'echo "az_diff = $&az_diff"']
     if stop_ns > HELD_NS:
         meas.append(f"meas tran vin_held find v(vs) at={HELD_NS * 1e-9:.6e}")
         echoes.append('echo "vin_held = $&vin_held"')
@@ -136,6 +138,10 @@ def deck(setup, vpd, trim, stop_ns, cosim, source="conversion.sp", extra=()):
     control = "\n".join([
         ".control",
         "set num_threads=1",
+        # ngspice cuts the truncation tolerance trtol from 7 to 1 in any deck with XSPICE devices;
+        # the bridges and the co-simulated logic integrate nothing, so the default of every other
+        # bench stands here too, with half the time points
+        "set xtrtol=7",
         f"save {saves}",
         # a 0.5 ns step ceiling in place of the 0.1 ns default; the sample phase's figures agree
         # to seven digits and the run is a third shorter
@@ -149,8 +155,14 @@ def deck(setup, vpd, trim, stop_ns, cosim, source="conversion.sp", extra=()):
         title,
         setup.header,
         setup.netlist,
-        # klu cuts the transient by about a third; it would break .noise, which this deck lacks
-        ".options reltol=1e-4 klu",
+        # klu cuts the transient by about a third; it would break .noise, which this deck lacks.
+        # rshunt puts 10 fS from every node to ground, a hundredth of gmin: at ss_m20 the one-column
+        # deck took 27 Newton iterations a time point, until the latch input x2a, held at vl by its
+        # auto-zero switches with no current through them, had any path of its own. chgtol 0.1 pC
+        # (default 10 fC) holds the few-fF nodes of the drivers and the latch to reltol of 0.1 pC
+        # rather than of their own charge, which halves the time points again; at 0.3 pC, with
+        # trtol 7, a coarse decision at tt moved (design notes)
+        ".options reltol=1e-4 klu rshunt=1e14 chgtol=1e-13",
         f".param vpd={vpd:.6f} trim={trim} ttx={TRANSFER_NS:g}n",
         f'.model illstair_logic d_cosim simulation="ivlng" sim_args=["{cosim}"] delay={tclkq}n',
         rest.replace(".end\n", "").rstrip(),
@@ -198,7 +210,7 @@ def whole(setup, vpd, trim, cosim):
     """One whole conversion: its held level and the bridges' code levels."""
     progress(f"conversion at {setup.name}, pixel level {vpd:.5f} V, trim code {trim}")
     found = spice_run.run(deck(setup, vpd, trim, STOP_NS, cosim), setup.dir, "conversion")
-    names = ["vin_held", "vs_az", "vr_az", "valid_v"] + [f"i_{s}" for s in SUPPLIES] + [f"d{i}_v" for i in range(10)] + \
+    names = ["vin_held", "az_diff", "valid_v"] + [f"i_{s}" for s in SUPPLIES] + [f"d{i}_v" for i in range(10)] + \
         [f"dc{i}_v" for i in range(5)] + [f"df{i}_v" for i in range(6)]
     spice_run.need(found, names, "conversion")
     if found["valid_v"] < setup.vdd / 2:
@@ -232,7 +244,7 @@ def convert(setup, vin, trim, cosim, dark=False):
         "vin_held": vin_held,
         "placed_lsb": (vin_held - vin) / LSB,
         "code_error": code_error(d, vin_held),
-        "az_residual_lsb": (found["vs_az"] - found["vr_az"]) / LSB,
+        "az_residual_lsb": found["az_diff"] / LSB,
         "supply_ua": -found["i_vdd"] * 1e6,
         "analog_uw": analog_power(found, setup.vdd) * 1e6,
         "wall_s": time.time() - wall,

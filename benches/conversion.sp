@@ -25,6 +25,9 @@ xadc vrl vrh vfl vfh vcl pix rampc rampf vs vr out
 + sel_f61 sel_f62 sel_f63
 + trim0 trim1 trim2 trim3 shs clp az1 az2 hold clk ibias_bc ibias_bf ibias_cmp avdd 0
 + illstair
-xbank rampc rampf hold avdd 0 bank
+* the bank's holds on their own line, which here opens on the column's own step: the case of a
+* row whose columns all trip together
+abank [dhold] [bank_hold] logic_out
+xbank rampc rampf bank_hold avdd 0 bank
 
 .end

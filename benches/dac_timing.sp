@@ -9,6 +9,9 @@ vlo lo 0 0
 * one clock edge at ton: hold rises, coarse tap co -> co-1, fine tap 16 -> 15, bridge-like 0.25 ns ramps
 vhold hold_s 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd})
 rhold hold_s hold {rsrc}
+* the bank's holds on their own line, opening with the column's: the case of the most charge
+vbank_hold bank_hold_s 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd})
+rbank_hold bank_hold_s bank_hold {rsrc}
 vsc0 sc0_s 0 pwl(0 {vdd*(co==0)} {ton} {vdd*(co==0)} {ton+tedge} {vdd*(co==1)})
 rsc0 sc0_s sc0 {rsrc}
 vsc1 sc1_s 0 pwl(0 {vdd*(co==1)} {ton} {vdd*(co==1)} {ton+tedge} {vdd*(co==2)})
@@ -86,7 +89,7 @@ xbc tapc rampc rampc ibias_bc vdd 0 ramp_buf
 xbf tapf rampf rampf ibias_bf vdd 0 ramp_buf
 * the bank sits on avdd: a node named like the vdd parameter becomes that parameter two subcircuit levels down under the HSPICE-compatible mode, and the bank's cells would float
 vbank avdd vdd 0
-xbank rampc rampf hold avdd 0 bank
+xbank rampc rampf bank_hold avdd 0 bank
 xh rampc vr rampf hold vdd 0 coarse_hold
 vvs vs 0 {0.416+0.032*co}
 vclk clk_s 0 pwl(0 0 {ton} 0 {ton+tedge} {vdd})
@@ -113,7 +116,8 @@ let von = 0.2
 foreach co 1 11 16 21 31
   alterparam co=$co
   reset
-  tran 2p 7n
+  * a 10 ps ceiling in place of the 2 ps print step: the edges' times agree within 1 ps in a third of the time
+  tran 2p 7n 0 10p
   let cn = $co - 1
   set cn = "$&cn"
   set pg_o = a

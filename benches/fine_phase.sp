@@ -1,24 +1,39 @@
-* fine phase replayed on one column: the hold opens at the edge that reads the coarse trip, the
-* fine ramp moves 47 lsb up and then steps down on the floating vr until the comparator trips
+* fine phase replayed on three columns: the hold opens at the edge that reads the coarse trip, the
+* fine ramp moves 47 lsb up and then steps down on the floating vr, jumping to four taps above
+* each column's expected trip in turn
 * written by benches/make_fine_phase.py; change that script, not this deck
 .include benches/sources.spice
-.include benches/bank.spice
-.param dvs=16m co=16 trim=8 vlow=0 tedge=0.25n rsrc=100 tclkq=0.31n te=410n
-.param vheld={0.4+0.032*co+dvs-vlow} vrst=1.25 gain=0.99 vadj=0 vsig={vrst-(vcl_v-vheld)/gain+vadj}
+* 10 fs at every node and a looser charge tolerance take a fifth to a quarter off the run and
+* move the figures by less than 0.003 lsb at tt and ss_m20
+.options chgtol=3e-14 rshunt=1e14
+.param co=16 trim=8 tedge=0.25n rsrc=100 tclkq=0.31n te=410n
+.param vrst=1.25 gain=0.99
+.param vheld31={0.4+0.032*co+31m} vsig31={vrst-(vcl_v-vheld31)/gain}
+.param vheld16={0.4+0.032*co+16m} vsig16={vrst-(vcl_v-vheld16)/gain}
+.param vheld1={0.4+0.032*co+1m} vsig1={vrst-(vcl_v-vheld1)/gain}
+.param vsig_ref={vrst-(vcl_v-vheld16+0.2)/gain}
 
 vdd vdd 0 {vdd}
 vlo lo 0 0
-vhi hi 0 {vdd}
 vtrim0 tr0 0 {vdd*(floor(trim/1)-2*floor(trim/2))}
 vtrim1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vtrim2 tr2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
 vtrim3 tr3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+* one bias line a column, as ibias_cmp
+icmp31 vdd ibias31 10u
+rcmp31 vdd ibias31 10meg
+icmp16 vdd ibias16 10u
+rcmp16 vdd ibias16 10meg
+icmp1 vdd ibias1 10u
+rcmp1 vdd ibias1 10meg
+icmp_ref vdd ibias_ref 10u
+rcmp_ref vdd ibias_ref 10meg
 
 * clock: rising edges at 10 ns + 20 ns n, 200 ps edges, through 50 ohm
 vclk clk_s 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
 rclk clk_s clk 50
 
-* sample phase as the logic runs it, each strobe 0.5 ns after a rising edge; the pixel's 10 kohm
+* sample phase as the logic runs it, each strobe 0.5 ns after a rising edge; each pixel's 10 kohm
 * source moves to its signal level at 260 ns
 vaz1 az1_s 0 pwl(0 {vdd} 190.5n {vdd} 190.7n 0)
 raz1 az1_s az1 50
@@ -28,18 +43,27 @@ vclp clp_s 0 pwl(0 {vdd} 230.5n {vdd} 230.7n 0)
 rclp clp_s clp 50
 vshs shs_s 0 pwl(0 {vdd} 390.5n {vdd} 390.7n 0)
 rshs shs_s shs 50
-vpix pix_s 0 pwl(0 {vrst} 260n {vrst} 280n {vsig})
-rpix pix_s pix 10k
-* the held level asked for, as a node for the placement below
-vtarget target 0 {vheld}
-* end of the run: five cycles after the fine step that should trip
-vtstop tstop 0 {te+(9+62-16-floor(dvs/1m+0.5)+6)*20n}
+vpix31 pix31_s 0 pwl(0 {vrst} 260n {vrst} 280n {vsig31})
+rpix31 pix31_s pix31 10k
+vpix16 pix16_s 0 pwl(0 {vrst} 260n {vrst} 280n {vsig16})
+rpix16 pix16_s pix16 10k
+vpix1 pix1_s 0 pwl(0 {vrst} 260n {vrst} 280n {vsig1})
+rpix1 pix1_s pix1 10k
+vpix_ref pix_ref_s 0 pwl(0 {vrst} 260n {vrst} 280n {vsig_ref})
+rpix_ref pix_ref_s pix_ref 10k
+* the held levels asked for, as nodes for the placement below
+vtarget31 target31 0 {vheld31}
+vtarget16 target16 0 {vheld16}
+vtarget1 target1 0 {vheld1}
 
 * the logic's outputs one clock-to-output delay after its edges, bridge-like 0.25 ns ramps.
 * coarse taps: 31 until edge 0, then co+1, co (the trip), and from edge 2, which reads the trip
 * and opens the hold, co-1 to co-3; from edge 5 the ramp is back at tap 31
 vhold hold_s 0 pwl(0 0 {te+2*20n+tclkq} 0 {te+2*20n+tclkq+tedge} {vdd})
 rhold hold_s hold {rsrc}
+* the bank's own hold line opens with the columns', as when every column trips on this step
+vhold_bank hold_bank_s 0 pwl(0 0 {te+2*20n+tclkq} 0 {te+2*20n+tclkq+tedge} {vdd})
+rhold_bank hold_bank_s hold_bank {rsrc}
 vsc0 sc0_s 0 pwl(0 {vdd*(0==31)} {te+0*20n+tclkq} {vdd*(0==31)} {te+0*20n+tclkq+tedge} {vdd*(0==co+1)} {te+1*20n+tclkq} {vdd*(0==co+1)} {te+1*20n+tclkq+tedge} {vdd*(0==co)} {te+2*20n+tclkq} {vdd*(0==co)} {te+2*20n+tclkq+tedge} {vdd*(0==co-1)} {te+3*20n+tclkq} {vdd*(0==co-1)} {te+3*20n+tclkq+tedge} {vdd*(0==co-2)} {te+4*20n+tclkq} {vdd*(0==co-2)} {te+4*20n+tclkq+tedge} {vdd*(0==co-3)} {te+5*20n+tclkq} {vdd*(0==co-3)} {te+5*20n+tclkq+tedge} {vdd*(0==31)})
 rsc0 sc0_s sc0 {rsrc}
 vsc1 sc1_s 0 pwl(0 {vdd*(1==31)} {te+0*20n+tclkq} {vdd*(1==31)} {te+0*20n+tclkq+tedge} {vdd*(1==co+1)} {te+1*20n+tclkq} {vdd*(1==co+1)} {te+1*20n+tclkq+tedge} {vdd*(1==co)} {te+2*20n+tclkq} {vdd*(1==co)} {te+2*20n+tclkq+tedge} {vdd*(1==co-1)} {te+3*20n+tclkq} {vdd*(1==co-1)} {te+3*20n+tclkq+tedge} {vdd*(1==co-2)} {te+4*20n+tclkq} {vdd*(1==co-2)} {te+4*20n+tclkq+tedge} {vdd*(1==co-3)} {te+5*20n+tclkq} {vdd*(1==co-3)} {te+5*20n+tclkq+tedge} {vdd*(1==31)})
@@ -104,227 +128,281 @@ vsc30 sc30_s 0 pwl(0 {vdd*(30==31)} {te+0*20n+tclkq} {vdd*(30==31)} {te+0*20n+tc
 rsc30 sc30_s sc30 {rsrc}
 vsc31 sc31_s 0 pwl(0 {vdd*(31==31)} {te+0*20n+tclkq} {vdd*(31==31)} {te+0*20n+tclkq+tedge} {vdd*(31==co+1)} {te+1*20n+tclkq} {vdd*(31==co+1)} {te+1*20n+tclkq+tedge} {vdd*(31==co)} {te+2*20n+tclkq} {vdd*(31==co)} {te+2*20n+tclkq+tedge} {vdd*(31==co-1)} {te+3*20n+tclkq} {vdd*(31==co-1)} {te+3*20n+tclkq+tedge} {vdd*(31==co-2)} {te+4*20n+tclkq} {vdd*(31==co-2)} {te+4*20n+tclkq+tedge} {vdd*(31==co-3)} {te+5*20n+tclkq} {vdd*(31==co-3)} {te+5*20n+tclkq+tedge} {vdd*(31==31)})
 rsc31 sc31_s sc31 {rsrc}
-* fine taps: 16 until edge 5, 63 until edge 9, then one tap lower at each edge
-vsf0 sf0_s 0 pwl(0 0 {te+71*20n+tclkq} 0 {te+71*20n+tclkq+tedge} {vdd} {te+72*20n+tclkq} {vdd} {te+72*20n+tclkq+tedge} 0)
-rsf0 sf0_s sf0 {rsrc}
-vsf1 sf1_s 0 pwl(0 0 {te+70*20n+tclkq} 0 {te+70*20n+tclkq+tedge} {vdd} {te+71*20n+tclkq} {vdd} {te+71*20n+tclkq+tedge} 0)
-rsf1 sf1_s sf1 {rsrc}
-vsf2 sf2_s 0 pwl(0 0 {te+69*20n+tclkq} 0 {te+69*20n+tclkq+tedge} {vdd} {te+70*20n+tclkq} {vdd} {te+70*20n+tclkq+tedge} 0)
-rsf2 sf2_s sf2 {rsrc}
-vsf3 sf3_s 0 pwl(0 0 {te+68*20n+tclkq} 0 {te+68*20n+tclkq+tedge} {vdd} {te+69*20n+tclkq} {vdd} {te+69*20n+tclkq+tedge} 0)
-rsf3 sf3_s sf3 {rsrc}
-vsf4 sf4_s 0 pwl(0 0 {te+67*20n+tclkq} 0 {te+67*20n+tclkq+tedge} {vdd} {te+68*20n+tclkq} {vdd} {te+68*20n+tclkq+tedge} 0)
-rsf4 sf4_s sf4 {rsrc}
-vsf5 sf5_s 0 pwl(0 0 {te+66*20n+tclkq} 0 {te+66*20n+tclkq+tedge} {vdd} {te+67*20n+tclkq} {vdd} {te+67*20n+tclkq+tedge} 0)
-rsf5 sf5_s sf5 {rsrc}
-vsf6 sf6_s 0 pwl(0 0 {te+65*20n+tclkq} 0 {te+65*20n+tclkq+tedge} {vdd} {te+66*20n+tclkq} {vdd} {te+66*20n+tclkq+tedge} 0)
-rsf6 sf6_s sf6 {rsrc}
-vsf7 sf7_s 0 pwl(0 0 {te+64*20n+tclkq} 0 {te+64*20n+tclkq+tedge} {vdd} {te+65*20n+tclkq} {vdd} {te+65*20n+tclkq+tedge} 0)
-rsf7 sf7_s sf7 {rsrc}
-vsf8 sf8_s 0 pwl(0 0 {te+63*20n+tclkq} 0 {te+63*20n+tclkq+tedge} {vdd} {te+64*20n+tclkq} {vdd} {te+64*20n+tclkq+tedge} 0)
-rsf8 sf8_s sf8 {rsrc}
-vsf9 sf9_s 0 pwl(0 0 {te+62*20n+tclkq} 0 {te+62*20n+tclkq+tedge} {vdd} {te+63*20n+tclkq} {vdd} {te+63*20n+tclkq+tedge} 0)
-rsf9 sf9_s sf9 {rsrc}
-vsf10 sf10_s 0 pwl(0 0 {te+61*20n+tclkq} 0 {te+61*20n+tclkq+tedge} {vdd} {te+62*20n+tclkq} {vdd} {te+62*20n+tclkq+tedge} 0)
-rsf10 sf10_s sf10 {rsrc}
-vsf11 sf11_s 0 pwl(0 0 {te+60*20n+tclkq} 0 {te+60*20n+tclkq+tedge} {vdd} {te+61*20n+tclkq} {vdd} {te+61*20n+tclkq+tedge} 0)
-rsf11 sf11_s sf11 {rsrc}
-vsf12 sf12_s 0 pwl(0 0 {te+59*20n+tclkq} 0 {te+59*20n+tclkq+tedge} {vdd} {te+60*20n+tclkq} {vdd} {te+60*20n+tclkq+tedge} 0)
-rsf12 sf12_s sf12 {rsrc}
-vsf13 sf13_s 0 pwl(0 0 {te+58*20n+tclkq} 0 {te+58*20n+tclkq+tedge} {vdd} {te+59*20n+tclkq} {vdd} {te+59*20n+tclkq+tedge} 0)
+* fine taps: 16 until edge 5, 63 until edge 9, then at edges 9, 16, 23 a jump to 51, 36, 21
+* and one tap lower at each edge; the taps never reached stay off
+vsf13 sf13_s 0 pwl(0 {vdd*0} {te+31*20n+tclkq} {vdd*0} {te+31*20n+tclkq+tedge} {vdd*1})
 rsf13 sf13_s sf13 {rsrc}
-vsf14 sf14_s 0 pwl(0 0 {te+57*20n+tclkq} 0 {te+57*20n+tclkq+tedge} {vdd} {te+58*20n+tclkq} {vdd} {te+58*20n+tclkq+tedge} 0)
+vsf14 sf14_s 0 pwl(0 {vdd*0} {te+30*20n+tclkq} {vdd*0} {te+30*20n+tclkq+tedge} {vdd*1} {te+31*20n+tclkq} {vdd*1} {te+31*20n+tclkq+tedge} {vdd*0})
 rsf14 sf14_s sf14 {rsrc}
-vsf15 sf15_s 0 pwl(0 0 {te+56*20n+tclkq} 0 {te+56*20n+tclkq+tedge} {vdd} {te+57*20n+tclkq} {vdd} {te+57*20n+tclkq+tedge} 0)
+vsf15 sf15_s 0 pwl(0 {vdd*0} {te+29*20n+tclkq} {vdd*0} {te+29*20n+tclkq+tedge} {vdd*1} {te+30*20n+tclkq} {vdd*1} {te+30*20n+tclkq+tedge} {vdd*0})
 rsf15 sf15_s sf15 {rsrc}
-vsf16 sf16_s 0 pwl(0 {vdd} {te+5*20n+tclkq} {vdd} {te+5*20n+tclkq+tedge} 0 {te+55*20n+tclkq} 0 {te+55*20n+tclkq+tedge} {vdd} {te+56*20n+tclkq} {vdd} {te+56*20n+tclkq+tedge} 0)
+vsf16 sf16_s 0 pwl(0 {vdd*1} {te+5*20n+tclkq} {vdd*1} {te+5*20n+tclkq+tedge} {vdd*0} {te+28*20n+tclkq} {vdd*0} {te+28*20n+tclkq+tedge} {vdd*1} {te+29*20n+tclkq} {vdd*1} {te+29*20n+tclkq+tedge} {vdd*0})
 rsf16 sf16_s sf16 {rsrc}
-vsf17 sf17_s 0 pwl(0 0 {te+54*20n+tclkq} 0 {te+54*20n+tclkq+tedge} {vdd} {te+55*20n+tclkq} {vdd} {te+55*20n+tclkq+tedge} 0)
+vsf17 sf17_s 0 pwl(0 {vdd*0} {te+27*20n+tclkq} {vdd*0} {te+27*20n+tclkq+tedge} {vdd*1} {te+28*20n+tclkq} {vdd*1} {te+28*20n+tclkq+tedge} {vdd*0})
 rsf17 sf17_s sf17 {rsrc}
-vsf18 sf18_s 0 pwl(0 0 {te+53*20n+tclkq} 0 {te+53*20n+tclkq+tedge} {vdd} {te+54*20n+tclkq} {vdd} {te+54*20n+tclkq+tedge} 0)
+vsf18 sf18_s 0 pwl(0 {vdd*0} {te+26*20n+tclkq} {vdd*0} {te+26*20n+tclkq+tedge} {vdd*1} {te+27*20n+tclkq} {vdd*1} {te+27*20n+tclkq+tedge} {vdd*0})
 rsf18 sf18_s sf18 {rsrc}
-vsf19 sf19_s 0 pwl(0 0 {te+52*20n+tclkq} 0 {te+52*20n+tclkq+tedge} {vdd} {te+53*20n+tclkq} {vdd} {te+53*20n+tclkq+tedge} 0)
+vsf19 sf19_s 0 pwl(0 {vdd*0} {te+25*20n+tclkq} {vdd*0} {te+25*20n+tclkq+tedge} {vdd*1} {te+26*20n+tclkq} {vdd*1} {te+26*20n+tclkq+tedge} {vdd*0})
 rsf19 sf19_s sf19 {rsrc}
-vsf20 sf20_s 0 pwl(0 0 {te+51*20n+tclkq} 0 {te+51*20n+tclkq+tedge} {vdd} {te+52*20n+tclkq} {vdd} {te+52*20n+tclkq+tedge} 0)
+vsf20 sf20_s 0 pwl(0 {vdd*0} {te+24*20n+tclkq} {vdd*0} {te+24*20n+tclkq+tedge} {vdd*1} {te+25*20n+tclkq} {vdd*1} {te+25*20n+tclkq+tedge} {vdd*0})
 rsf20 sf20_s sf20 {rsrc}
-vsf21 sf21_s 0 pwl(0 0 {te+50*20n+tclkq} 0 {te+50*20n+tclkq+tedge} {vdd} {te+51*20n+tclkq} {vdd} {te+51*20n+tclkq+tedge} 0)
+vsf21 sf21_s 0 pwl(0 {vdd*0} {te+23*20n+tclkq} {vdd*0} {te+23*20n+tclkq+tedge} {vdd*1} {te+24*20n+tclkq} {vdd*1} {te+24*20n+tclkq+tedge} {vdd*0})
 rsf21 sf21_s sf21 {rsrc}
-vsf22 sf22_s 0 pwl(0 0 {te+49*20n+tclkq} 0 {te+49*20n+tclkq+tedge} {vdd} {te+50*20n+tclkq} {vdd} {te+50*20n+tclkq+tedge} 0)
-rsf22 sf22_s sf22 {rsrc}
-vsf23 sf23_s 0 pwl(0 0 {te+48*20n+tclkq} 0 {te+48*20n+tclkq+tedge} {vdd} {te+49*20n+tclkq} {vdd} {te+49*20n+tclkq+tedge} 0)
-rsf23 sf23_s sf23 {rsrc}
-vsf24 sf24_s 0 pwl(0 0 {te+47*20n+tclkq} 0 {te+47*20n+tclkq+tedge} {vdd} {te+48*20n+tclkq} {vdd} {te+48*20n+tclkq+tedge} 0)
-rsf24 sf24_s sf24 {rsrc}
-vsf25 sf25_s 0 pwl(0 0 {te+46*20n+tclkq} 0 {te+46*20n+tclkq+tedge} {vdd} {te+47*20n+tclkq} {vdd} {te+47*20n+tclkq+tedge} 0)
-rsf25 sf25_s sf25 {rsrc}
-vsf26 sf26_s 0 pwl(0 0 {te+45*20n+tclkq} 0 {te+45*20n+tclkq+tedge} {vdd} {te+46*20n+tclkq} {vdd} {te+46*20n+tclkq+tedge} 0)
-rsf26 sf26_s sf26 {rsrc}
-vsf27 sf27_s 0 pwl(0 0 {te+44*20n+tclkq} 0 {te+44*20n+tclkq+tedge} {vdd} {te+45*20n+tclkq} {vdd} {te+45*20n+tclkq+tedge} 0)
-rsf27 sf27_s sf27 {rsrc}
-vsf28 sf28_s 0 pwl(0 0 {te+43*20n+tclkq} 0 {te+43*20n+tclkq+tedge} {vdd} {te+44*20n+tclkq} {vdd} {te+44*20n+tclkq+tedge} 0)
-rsf28 sf28_s sf28 {rsrc}
-vsf29 sf29_s 0 pwl(0 0 {te+42*20n+tclkq} 0 {te+42*20n+tclkq+tedge} {vdd} {te+43*20n+tclkq} {vdd} {te+43*20n+tclkq+tedge} 0)
-rsf29 sf29_s sf29 {rsrc}
-vsf30 sf30_s 0 pwl(0 0 {te+41*20n+tclkq} 0 {te+41*20n+tclkq+tedge} {vdd} {te+42*20n+tclkq} {vdd} {te+42*20n+tclkq+tedge} 0)
+vsf30 sf30_s 0 pwl(0 {vdd*0} {te+22*20n+tclkq} {vdd*0} {te+22*20n+tclkq+tedge} {vdd*1} {te+23*20n+tclkq} {vdd*1} {te+23*20n+tclkq+tedge} {vdd*0})
 rsf30 sf30_s sf30 {rsrc}
-vsf31 sf31_s 0 pwl(0 0 {te+40*20n+tclkq} 0 {te+40*20n+tclkq+tedge} {vdd} {te+41*20n+tclkq} {vdd} {te+41*20n+tclkq+tedge} 0)
+vsf31 sf31_s 0 pwl(0 {vdd*0} {te+21*20n+tclkq} {vdd*0} {te+21*20n+tclkq+tedge} {vdd*1} {te+22*20n+tclkq} {vdd*1} {te+22*20n+tclkq+tedge} {vdd*0})
 rsf31 sf31_s sf31 {rsrc}
-vsf32 sf32_s 0 pwl(0 0 {te+39*20n+tclkq} 0 {te+39*20n+tclkq+tedge} {vdd} {te+40*20n+tclkq} {vdd} {te+40*20n+tclkq+tedge} 0)
+vsf32 sf32_s 0 pwl(0 {vdd*0} {te+20*20n+tclkq} {vdd*0} {te+20*20n+tclkq+tedge} {vdd*1} {te+21*20n+tclkq} {vdd*1} {te+21*20n+tclkq+tedge} {vdd*0})
 rsf32 sf32_s sf32 {rsrc}
-vsf33 sf33_s 0 pwl(0 0 {te+38*20n+tclkq} 0 {te+38*20n+tclkq+tedge} {vdd} {te+39*20n+tclkq} {vdd} {te+39*20n+tclkq+tedge} 0)
+vsf33 sf33_s 0 pwl(0 {vdd*0} {te+19*20n+tclkq} {vdd*0} {te+19*20n+tclkq+tedge} {vdd*1} {te+20*20n+tclkq} {vdd*1} {te+20*20n+tclkq+tedge} {vdd*0})
 rsf33 sf33_s sf33 {rsrc}
-vsf34 sf34_s 0 pwl(0 0 {te+37*20n+tclkq} 0 {te+37*20n+tclkq+tedge} {vdd} {te+38*20n+tclkq} {vdd} {te+38*20n+tclkq+tedge} 0)
+vsf34 sf34_s 0 pwl(0 {vdd*0} {te+18*20n+tclkq} {vdd*0} {te+18*20n+tclkq+tedge} {vdd*1} {te+19*20n+tclkq} {vdd*1} {te+19*20n+tclkq+tedge} {vdd*0})
 rsf34 sf34_s sf34 {rsrc}
-vsf35 sf35_s 0 pwl(0 0 {te+36*20n+tclkq} 0 {te+36*20n+tclkq+tedge} {vdd} {te+37*20n+tclkq} {vdd} {te+37*20n+tclkq+tedge} 0)
+vsf35 sf35_s 0 pwl(0 {vdd*0} {te+17*20n+tclkq} {vdd*0} {te+17*20n+tclkq+tedge} {vdd*1} {te+18*20n+tclkq} {vdd*1} {te+18*20n+tclkq+tedge} {vdd*0})
 rsf35 sf35_s sf35 {rsrc}
-vsf36 sf36_s 0 pwl(0 0 {te+35*20n+tclkq} 0 {te+35*20n+tclkq+tedge} {vdd} {te+36*20n+tclkq} {vdd} {te+36*20n+tclkq+tedge} 0)
+vsf36 sf36_s 0 pwl(0 {vdd*0} {te+16*20n+tclkq} {vdd*0} {te+16*20n+tclkq+tedge} {vdd*1} {te+17*20n+tclkq} {vdd*1} {te+17*20n+tclkq+tedge} {vdd*0})
 rsf36 sf36_s sf36 {rsrc}
-vsf37 sf37_s 0 pwl(0 0 {te+34*20n+tclkq} 0 {te+34*20n+tclkq+tedge} {vdd} {te+35*20n+tclkq} {vdd} {te+35*20n+tclkq+tedge} 0)
-rsf37 sf37_s sf37 {rsrc}
-vsf38 sf38_s 0 pwl(0 0 {te+33*20n+tclkq} 0 {te+33*20n+tclkq+tedge} {vdd} {te+34*20n+tclkq} {vdd} {te+34*20n+tclkq+tedge} 0)
-rsf38 sf38_s sf38 {rsrc}
-vsf39 sf39_s 0 pwl(0 0 {te+32*20n+tclkq} 0 {te+32*20n+tclkq+tedge} {vdd} {te+33*20n+tclkq} {vdd} {te+33*20n+tclkq+tedge} 0)
-rsf39 sf39_s sf39 {rsrc}
-vsf40 sf40_s 0 pwl(0 0 {te+31*20n+tclkq} 0 {te+31*20n+tclkq+tedge} {vdd} {te+32*20n+tclkq} {vdd} {te+32*20n+tclkq+tedge} 0)
-rsf40 sf40_s sf40 {rsrc}
-vsf41 sf41_s 0 pwl(0 0 {te+30*20n+tclkq} 0 {te+30*20n+tclkq+tedge} {vdd} {te+31*20n+tclkq} {vdd} {te+31*20n+tclkq+tedge} 0)
-rsf41 sf41_s sf41 {rsrc}
-vsf42 sf42_s 0 pwl(0 0 {te+29*20n+tclkq} 0 {te+29*20n+tclkq+tedge} {vdd} {te+30*20n+tclkq} {vdd} {te+30*20n+tclkq+tedge} 0)
-rsf42 sf42_s sf42 {rsrc}
-vsf43 sf43_s 0 pwl(0 0 {te+28*20n+tclkq} 0 {te+28*20n+tclkq+tedge} {vdd} {te+29*20n+tclkq} {vdd} {te+29*20n+tclkq+tedge} 0)
-rsf43 sf43_s sf43 {rsrc}
-vsf44 sf44_s 0 pwl(0 0 {te+27*20n+tclkq} 0 {te+27*20n+tclkq+tedge} {vdd} {te+28*20n+tclkq} {vdd} {te+28*20n+tclkq+tedge} 0)
-rsf44 sf44_s sf44 {rsrc}
-vsf45 sf45_s 0 pwl(0 0 {te+26*20n+tclkq} 0 {te+26*20n+tclkq+tedge} {vdd} {te+27*20n+tclkq} {vdd} {te+27*20n+tclkq+tedge} 0)
+vsf45 sf45_s 0 pwl(0 {vdd*0} {te+15*20n+tclkq} {vdd*0} {te+15*20n+tclkq+tedge} {vdd*1} {te+16*20n+tclkq} {vdd*1} {te+16*20n+tclkq+tedge} {vdd*0})
 rsf45 sf45_s sf45 {rsrc}
-vsf46 sf46_s 0 pwl(0 0 {te+25*20n+tclkq} 0 {te+25*20n+tclkq+tedge} {vdd} {te+26*20n+tclkq} {vdd} {te+26*20n+tclkq+tedge} 0)
+vsf46 sf46_s 0 pwl(0 {vdd*0} {te+14*20n+tclkq} {vdd*0} {te+14*20n+tclkq+tedge} {vdd*1} {te+15*20n+tclkq} {vdd*1} {te+15*20n+tclkq+tedge} {vdd*0})
 rsf46 sf46_s sf46 {rsrc}
-vsf47 sf47_s 0 pwl(0 0 {te+24*20n+tclkq} 0 {te+24*20n+tclkq+tedge} {vdd} {te+25*20n+tclkq} {vdd} {te+25*20n+tclkq+tedge} 0)
+vsf47 sf47_s 0 pwl(0 {vdd*0} {te+13*20n+tclkq} {vdd*0} {te+13*20n+tclkq+tedge} {vdd*1} {te+14*20n+tclkq} {vdd*1} {te+14*20n+tclkq+tedge} {vdd*0})
 rsf47 sf47_s sf47 {rsrc}
-vsf48 sf48_s 0 pwl(0 0 {te+23*20n+tclkq} 0 {te+23*20n+tclkq+tedge} {vdd} {te+24*20n+tclkq} {vdd} {te+24*20n+tclkq+tedge} 0)
+vsf48 sf48_s 0 pwl(0 {vdd*0} {te+12*20n+tclkq} {vdd*0} {te+12*20n+tclkq+tedge} {vdd*1} {te+13*20n+tclkq} {vdd*1} {te+13*20n+tclkq+tedge} {vdd*0})
 rsf48 sf48_s sf48 {rsrc}
-vsf49 sf49_s 0 pwl(0 0 {te+22*20n+tclkq} 0 {te+22*20n+tclkq+tedge} {vdd} {te+23*20n+tclkq} {vdd} {te+23*20n+tclkq+tedge} 0)
+vsf49 sf49_s 0 pwl(0 {vdd*0} {te+11*20n+tclkq} {vdd*0} {te+11*20n+tclkq+tedge} {vdd*1} {te+12*20n+tclkq} {vdd*1} {te+12*20n+tclkq+tedge} {vdd*0})
 rsf49 sf49_s sf49 {rsrc}
-vsf50 sf50_s 0 pwl(0 0 {te+21*20n+tclkq} 0 {te+21*20n+tclkq+tedge} {vdd} {te+22*20n+tclkq} {vdd} {te+22*20n+tclkq+tedge} 0)
+vsf50 sf50_s 0 pwl(0 {vdd*0} {te+10*20n+tclkq} {vdd*0} {te+10*20n+tclkq+tedge} {vdd*1} {te+11*20n+tclkq} {vdd*1} {te+11*20n+tclkq+tedge} {vdd*0})
 rsf50 sf50_s sf50 {rsrc}
-vsf51 sf51_s 0 pwl(0 0 {te+20*20n+tclkq} 0 {te+20*20n+tclkq+tedge} {vdd} {te+21*20n+tclkq} {vdd} {te+21*20n+tclkq+tedge} 0)
+vsf51 sf51_s 0 pwl(0 {vdd*0} {te+9*20n+tclkq} {vdd*0} {te+9*20n+tclkq+tedge} {vdd*1} {te+10*20n+tclkq} {vdd*1} {te+10*20n+tclkq+tedge} {vdd*0})
 rsf51 sf51_s sf51 {rsrc}
-vsf52 sf52_s 0 pwl(0 0 {te+19*20n+tclkq} 0 {te+19*20n+tclkq+tedge} {vdd} {te+20*20n+tclkq} {vdd} {te+20*20n+tclkq+tedge} 0)
-rsf52 sf52_s sf52 {rsrc}
-vsf53 sf53_s 0 pwl(0 0 {te+18*20n+tclkq} 0 {te+18*20n+tclkq+tedge} {vdd} {te+19*20n+tclkq} {vdd} {te+19*20n+tclkq+tedge} 0)
-rsf53 sf53_s sf53 {rsrc}
-vsf54 sf54_s 0 pwl(0 0 {te+17*20n+tclkq} 0 {te+17*20n+tclkq+tedge} {vdd} {te+18*20n+tclkq} {vdd} {te+18*20n+tclkq+tedge} 0)
-rsf54 sf54_s sf54 {rsrc}
-vsf55 sf55_s 0 pwl(0 0 {te+16*20n+tclkq} 0 {te+16*20n+tclkq+tedge} {vdd} {te+17*20n+tclkq} {vdd} {te+17*20n+tclkq+tedge} 0)
-rsf55 sf55_s sf55 {rsrc}
-vsf56 sf56_s 0 pwl(0 0 {te+15*20n+tclkq} 0 {te+15*20n+tclkq+tedge} {vdd} {te+16*20n+tclkq} {vdd} {te+16*20n+tclkq+tedge} 0)
-rsf56 sf56_s sf56 {rsrc}
-vsf57 sf57_s 0 pwl(0 0 {te+14*20n+tclkq} 0 {te+14*20n+tclkq+tedge} {vdd} {te+15*20n+tclkq} {vdd} {te+15*20n+tclkq+tedge} 0)
-rsf57 sf57_s sf57 {rsrc}
-vsf58 sf58_s 0 pwl(0 0 {te+13*20n+tclkq} 0 {te+13*20n+tclkq+tedge} {vdd} {te+14*20n+tclkq} {vdd} {te+14*20n+tclkq+tedge} 0)
-rsf58 sf58_s sf58 {rsrc}
-vsf59 sf59_s 0 pwl(0 0 {te+12*20n+tclkq} 0 {te+12*20n+tclkq+tedge} {vdd} {te+13*20n+tclkq} {vdd} {te+13*20n+tclkq+tedge} 0)
-rsf59 sf59_s sf59 {rsrc}
-vsf60 sf60_s 0 pwl(0 0 {te+11*20n+tclkq} 0 {te+11*20n+tclkq+tedge} {vdd} {te+12*20n+tclkq} {vdd} {te+12*20n+tclkq+tedge} 0)
-rsf60 sf60_s sf60 {rsrc}
-vsf61 sf61_s 0 pwl(0 0 {te+10*20n+tclkq} 0 {te+10*20n+tclkq+tedge} {vdd} {te+11*20n+tclkq} {vdd} {te+11*20n+tclkq+tedge} 0)
-rsf61 sf61_s sf61 {rsrc}
-vsf62 sf62_s 0 pwl(0 0 {te+9*20n+tclkq} 0 {te+9*20n+tclkq+tedge} {vdd} {te+10*20n+tclkq} {vdd} {te+10*20n+tclkq+tedge} 0)
-rsf62 sf62_s sf62 {rsrc}
-vsf63 sf63_s 0 pwl(0 0 {te+5*20n+tclkq} 0 {te+5*20n+tclkq+tedge} {vdd} {te+9*20n+tclkq} {vdd} {te+9*20n+tclkq+tedge} 0)
+vsf63 sf63_s 0 pwl(0 {vdd*0} {te+5*20n+tclkq} {vdd*0} {te+5*20n+tclkq+tedge} {vdd*1} {te+9*20n+tclkq} {vdd*1} {te+9*20n+tclkq+tedge} {vdd*0})
 rsf63 sf63_s sf63 {rsrc}
 
-* both dacs into their buffers, the bank, and one column
+* both dacs into their buffers, three columns, the bank's other hold cells and a reference column
+* whose vs sits 0.2 v lower, so that its comparator stays steered and its vr follows rampf with
+* the hold capacitor's gain
 xdc vrl vrh sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 sc8 sc9 sc10 sc11 sc12 sc13 sc14 sc15 sc16 sc17 sc18 sc19 sc20 sc21 sc22 sc23 sc24 sc25 sc26 sc27 sc28 sc29 sc30 sc31 tapc vdd 0 ramp_dac_coarse
-xdf vfl vfh sf0 sf1 sf2 sf3 sf4 sf5 sf6 sf7 sf8 sf9 sf10 sf11 sf12 sf13 sf14 sf15 sf16 sf17 sf18 sf19 sf20 sf21 sf22 sf23 sf24 sf25 sf26 sf27 sf28 sf29 sf30 sf31 sf32 sf33 sf34 sf35 sf36 sf37 sf38 sf39 sf40 sf41 sf42 sf43 sf44 sf45 sf46 sf47 sf48 sf49 sf50 sf51 sf52 sf53 sf54 sf55 sf56 sf57 sf58 sf59 sf60 sf61 sf62 sf63 tr0 tr1 tr2 tr3 tapf vdd 0 ramp_dac_fine
+xdf vfl vfh lo lo lo lo lo lo lo lo lo lo lo lo lo sf13 sf14 sf15 sf16 sf17 sf18 sf19 sf20 sf21 lo lo lo lo lo lo lo lo sf30 sf31 sf32 sf33 sf34 sf35 sf36 lo lo lo lo lo lo lo lo sf45 sf46 sf47 sf48 sf49 sf50 sf51 lo lo lo lo lo lo lo lo lo lo lo sf63 tr0 tr1 tr2 tr3 tapf vdd 0 ramp_dac_fine
 xbc tapc rampc rampc ibias_bc vdd 0 ramp_buf
 xbf tapf rampf rampf ibias_bf vdd 0 ramp_buf
-* the bank sits on avdd: a node named like the vdd parameter becomes that parameter two subcircuit
-* levels down under the HSPICE-compatible mode, and the bank's cells would float
-vbank avdd vdd 0
-xbank rampc rampf hold avdd 0 bank
-xs pix vs vcl shs clp vdd 0 sampler
-xh rampc vr rampf hold vdd 0 coarse_hold
-xc vs vr out az1 az2 clk ibias_cmp vdd 0 comparator
-cout out 0 5f
+* the rest of the bank as in benches/bank.spice, 7 hold cells and their comparators' inputs
+xhb0 rampc vrb rampf hold_bank vdd 0 coarse_hold
+xhb1 rampc vrb rampf hold_bank vdd 0 coarse_hold
+xhb2 rampc vrb rampf hold_bank vdd 0 coarse_hold
+xhb3 rampc vrb rampf hold_bank vdd 0 coarse_hold
+xhb4 rampc vrb rampf hold_bank vdd 0 coarse_hold
+xhb5 rampc vrb rampf hold_bank vdd 0 coarse_hold
+xhb6 rampc vrb rampf hold_bank vdd 0 coarse_hold
+xcvrb vrb 0 sky130_fd_pr__cap_mim_m3_1 w=10.58 l=10.58
+cw_rampc rampc 0 0.5p
+cw_rampf rampf 0 1p
+xs31 pix31 vs31 vcl shs clp vdd 0 sampler
+xh31 rampc vr31 rampf hold vdd 0 coarse_hold
+xc31 vs31 vr31 out31 az1 az2 clk ibias31 vdd 0 comparator
+cout31 out31 0 5f
+xs16 pix16 vs16 vcl shs clp vdd 0 sampler
+xh16 rampc vr16 rampf hold vdd 0 coarse_hold
+xc16 vs16 vr16 out16 az1 az2 clk ibias16 vdd 0 comparator
+cout16 out16 0 5f
+xs1 pix1 vs1 vcl shs clp vdd 0 sampler
+xh1 rampc vr1 rampf hold vdd 0 coarse_hold
+xc1 vs1 vr1 out1 az1 az2 clk ibias1 vdd 0 comparator
+cout1 out1 0 5f
+xs_ref pix_ref vs_ref vcl shs clp vdd 0 sampler
+xh_ref rampc vr_ref rampf hold vdd 0 coarse_hold
+xc_ref vs_ref vr_ref out_ref az1 az2 clk ibias_ref vdd 0 comparator
+cout_ref out_ref 0 5f
 
 .control
 set num_threads=1
 option klu
-save v(vs) v(vr) v(rampf) v(out) v(hold) v(target) v(tstop) v(vdd)
+save v(rampf) v(hold) v(vdd) v(vr_ref) v(out_ref) v(vrl_s) v(vrh_s) v(vs31) v(vr31) v(out31) v(target31) v(vs16)
+save v(vr16) v(out16) v(target16) v(vs1) v(vr1) v(out1) v(target1)
 
-* a short run of the sample phase corrects the pixel level, so that vs lands at T(co) + dvs
-tran 0.5n 400n
-meas tran vs_p find v(vs) at=395n
-meas tran v_target find v(target) at=395n
-meas tran t_stop find v(tstop) at=395n
-set s_target = $&v_target
-let adj = (v_target - vs_p)/0.99
-set s_adj = $&adj
-set s_stop = $&t_stop
-alterparam vadj = $s_adj
-reset
-tran 0.2n $s_stop
+* the pixel's gain and the sampler's step are not known ahead, so vs lands a few mv off its
+* target. Both coarse references move by the middle column's error once the sampler has opened,
+* before the coarse ramp starts, which puts vs - T(co) where corrected pixel levels would.
+stop when time > 395n
+* a 0.5 ns ceiling, as in the whole-circuit deck; the events set the step
+tran 0.5n 1050n
+meas tran vs_p find v(vs16) at=395n
+meas tran v_target find v(target16) at=395n
+meas tran v_rl find v(vrl_s) at=0
+meas tran v_rh find v(vrh_s) at=0
+let shift = vs_p - v_target
+let rl_new = v_rl + shift
+let rh_new = v_rh + shift
+alter vrl_src = $&rl_new
+alter vrh_src = $&rh_new
+delete all
+
+* the last column's trip ends the run 3 ns later
+stop when time > 870n when v(out1) > 0.8
+resume
+let t_stop = time[length(time)-1] + 3n
+if t_stop < 1050n
+  delete all
+  stop when time > $&t_stop
+  resume
+else
+  let t_stop = 1050n
+end
 
 * reads fall 2.5 ns after a falling edge of clk, before that cycle's strobe: once in the cycle
-* after the hold opens, and in the cycle whose strobe trips the comparator in the fine phase
+* after the hold opens, and for each column in the cycle whose strobe trips its comparator
 meas tran v_top max v(vdd)
+let v_half = v_top/2
+set s_half = $&v_half
 meas tran t_edge when v(hold)=0.9 rise=1
 let t_h = 20n*floor(t_edge/20n) + 22.5n
 let t_fine = 20n*floor(t_edge/20n) + 150n
-meas tran vs_h find v(vs) at=t_h
-meas tran vr_h find v(vr) at=t_h
 meas tran rf_h find v(rampf) at=t_h
-let v_half = v_top/2
-set s_half = $&v_half
-meas tran t_trip when v(out)=$s_half rise=1 from=t_fine
-let t_t = 20n*floor(t_trip/20n) + 2.5n
-meas tran vs_t find v(vs) at=t_t
-meas tran vr_t find v(vr) at=t_t
-meas tran rf_t find v(rampf) at=t_t
-let df = 63 - floor((t_t - t_fine + 10n)/20n)
-set s_vs_h = $&vs_h
-set s_vs_t = $&vs_t
-set s_vr_h = $&vr_h
-set s_vr_t = $&vr_t
-set s_rf_h = $&rf_h
-set s_rf_t = $&rf_t
-set s_t_h = $&t_h
-set s_t_t = $&t_t
-set s_t_fine = $&t_fine
-set s_df = $&df
-set s_trip = $&t_trip
-let placed = 1000*(vs_h - $s_target)
-set s_placed = $&placed
+meas tran vref_h find v(vr_ref) at=t_h
+meas tran out2 max v(out_ref) from=t_fine
+let t_end = time[length(time)-1]
+let failures = 0
+if t_end < t_stop - 0.1n
+  echo "fine_phase: the run ended at $&t_end"
+  let failures = failures + 1
+end
+if out2 > v_half
+  echo "fine_phase: the steered reference column tripped"
+  let failures = failures + 1
+end
 
-* the same replay with vs 0.2 v lower, so that the comparator stays steered and never trips;
-* its vr then follows rampf with the reference gain of the hold capacitor
-alterparam vlow = 0.2
-reset
-tran 0.2n $s_stop
-meas tran vr2_h find v(vr) at=$s_t_h
-meas tran rf2_h find v(rampf) at=$s_t_h
-meas tran vr2_t find v(vr) at=$s_t_t
-meas tran rf2_t find v(rampf) at=$s_t_t
-meas tran out2 max v(out) from=$s_t_fine
-let alpha = (vr2_t - vr2_h)/(rf2_t - rf2_h)
-
-* vs - vr moved by the comparator between the hold and the fine trip, against the steered run:
-* the fine code reads that many lsb high
-let err = 1000*(($s_vs_t - $s_vs_h) - (($s_vr_t - $s_vr_h) - alpha*($s_rf_t - $s_rf_h)))
-let vs_move = 1000*($s_vs_t - $s_vs_h)
-if $s_trip > $s_t_fine
-  if out2 < $s_half
-    echo "fine_error_lsb = $&err"
-    echo "vs_move_lsb = $&vs_move"
-    echo "df = $s_df"
-    echo "alpha = $&alpha"
-    echo "placed_lsb = $s_placed"
-  else
-    echo "fine_phase: the steered reference run tripped"
-  end
+* column 31 mv: its trip must fall in its own stretch of the staircase
+let t_seg31 = t_fine + 0n
+let t_next31 = t_seg31 + 140n
+meas tran o_fine31 find v(out31) at=t_fine
+meas tran t_trip31 when v(out31)=$s_half rise=1 from=t_fine
+let t_t31 = 20n*floor(t_trip31/20n) + 2.5n
+meas tran vs31_h find v(vs31) at=t_h
+meas tran vs31_t find v(vs31) at=t_t31
+meas tran vr31_h find v(vr31) at=t_h
+meas tran vr31_t find v(vr31) at=t_t31
+meas tran rf31_t find v(rampf) at=t_t31
+meas tran vref31_t find v(vr_ref) at=t_t31
+meas tran target31 find v(target31) at=395n
+let df31 = 52 - floor((t_t31 - t_seg31 + 10n)/20n)
+let alpha31 = (vref31_t - vref_h)/(rf31_t - rf_h)
+let placed31 = 1000*(vs31_h - target31 - shift)
+* vs - vr moved by the comparator between the hold and the fine trip, against the steered
+* column: the fine code reads that many lsb high
+let err31 = 1000*((vs31_t - vs31_h) - ((vr31_t - vr31_h) - alpha31*(rf31_t - rf_h)))
+let vs_move31 = 1000*(vs31_t - vs31_h)
+if o_fine31 > v_half
+  echo "fine_phase: column 31 mv was tripped at the first jump"
+  let failures = failures + 1
 else
-  echo "fine_phase: no trip in the fine phase"
+  if t_trip31 < t_seg31
+    echo "fine_phase: column 31 mv tripped before its stretch of the staircase"
+    let failures = failures + 1
+  end
+  if t_trip31 > t_next31
+    echo "fine_phase: column 31 mv tripped after its stretch of the staircase"
+    let failures = failures + 1
+  end
+  if df31 > 49
+    echo "fine_phase: column 31 mv tripped within two taps of its jump"
+    let failures = failures + 1
+  end
+end
+
+* column 16 mv: its trip must fall in its own stretch of the staircase
+let t_seg16 = t_fine + 140n
+let t_next16 = t_seg16 + 140n
+meas tran o_fine16 find v(out16) at=t_fine
+meas tran t_trip16 when v(out16)=$s_half rise=1 from=t_fine
+let t_t16 = 20n*floor(t_trip16/20n) + 2.5n
+meas tran vs16_h find v(vs16) at=t_h
+meas tran vs16_t find v(vs16) at=t_t16
+meas tran vr16_h find v(vr16) at=t_h
+meas tran vr16_t find v(vr16) at=t_t16
+meas tran rf16_t find v(rampf) at=t_t16
+meas tran vref16_t find v(vr_ref) at=t_t16
+meas tran target16 find v(target16) at=395n
+let df16 = 37 - floor((t_t16 - t_seg16 + 10n)/20n)
+let alpha16 = (vref16_t - vref_h)/(rf16_t - rf_h)
+let placed16 = 1000*(vs16_h - target16 - shift)
+* vs - vr moved by the comparator between the hold and the fine trip, against the steered
+* column: the fine code reads that many lsb high
+let err16 = 1000*((vs16_t - vs16_h) - ((vr16_t - vr16_h) - alpha16*(rf16_t - rf_h)))
+let vs_move16 = 1000*(vs16_t - vs16_h)
+if o_fine16 > v_half
+  echo "fine_phase: column 16 mv was tripped at the first jump"
+  let failures = failures + 1
+else
+  if t_trip16 < t_seg16
+    echo "fine_phase: column 16 mv tripped before its stretch of the staircase"
+    let failures = failures + 1
+  end
+  if t_trip16 > t_next16
+    echo "fine_phase: column 16 mv tripped after its stretch of the staircase"
+    let failures = failures + 1
+  end
+  if df16 > 34
+    echo "fine_phase: column 16 mv tripped within two taps of its jump"
+    let failures = failures + 1
+  end
+end
+
+* column 1 mv: its trip must fall in its own stretch of the staircase
+let t_seg1 = t_fine + 280n
+let t_next1 = t_seg1 + 180n
+meas tran o_fine1 find v(out1) at=t_fine
+meas tran t_trip1 when v(out1)=$s_half rise=1 from=t_fine
+let t_t1 = 20n*floor(t_trip1/20n) + 2.5n
+meas tran vs1_h find v(vs1) at=t_h
+meas tran vs1_t find v(vs1) at=t_t1
+meas tran vr1_h find v(vr1) at=t_h
+meas tran vr1_t find v(vr1) at=t_t1
+meas tran rf1_t find v(rampf) at=t_t1
+meas tran vref1_t find v(vr_ref) at=t_t1
+meas tran target1 find v(target1) at=395n
+let df1 = 22 - floor((t_t1 - t_seg1 + 10n)/20n)
+let alpha1 = (vref1_t - vref_h)/(rf1_t - rf_h)
+let placed1 = 1000*(vs1_h - target1 - shift)
+* vs - vr moved by the comparator between the hold and the fine trip, against the steered
+* column: the fine code reads that many lsb high
+let err1 = 1000*((vs1_t - vs1_h) - ((vr1_t - vr1_h) - alpha1*(rf1_t - rf_h)))
+let vs_move1 = 1000*(vs1_t - vs1_h)
+if o_fine1 > v_half
+  echo "fine_phase: column 1 mv was tripped at the first jump"
+  let failures = failures + 1
+else
+  if t_trip1 < t_seg1
+    echo "fine_phase: column 1 mv tripped before its stretch of the staircase"
+    let failures = failures + 1
+  end
+  if t_trip1 > t_next1
+    echo "fine_phase: column 1 mv tripped after its stretch of the staircase"
+    let failures = failures + 1
+  end
+  if df1 > 19
+    echo "fine_phase: column 1 mv tripped within two taps of its jump"
+    let failures = failures + 1
+  end
+end
+
+if failures = 0
+  echo "fine_error_lsb = $&err31"
+  echo "fine_error_lsb = $&err16"
+  echo "fine_error_lsb = $&err1"
+  echo "vs_move_31mv = $&vs_move31"
+  echo "vs_move_16mv = $&vs_move16"
+  echo "vs_move_1mv = $&vs_move1"
+  echo "df_31mv = $&df31"
+  echo "df_16mv = $&df16"
+  echo "df_1mv = $&df1"
+  echo "alpha_31mv = $&alpha31"
+  echo "alpha_16mv = $&alpha16"
+  echo "alpha_1mv = $&alpha1"
+  echo "placed_31mv = $&placed31"
+  echo "placed_16mv = $&placed16"
+  echo "placed_1mv = $&placed1"
+  let shift_lsb = 1000*shift
+  echo "reference_shift_lsb = $&shift_lsb"
 end
 .endc
 .end

@@ -1,5 +1,5 @@
-* coarse held level: the column's hold opens on the edge after its trip, with the bank's nine
-* hold cells opening alongside, while the coarse ramp moves on to the next tap
+* coarse held level: the column's hold opens on the edge after its trip while the coarse ramp
+* moves on to the next tap, with the bank's nine hold cells opening alongside or still tracking
 .include benches/sources.spice
 .include benches/bank.spice
 .param co=16 together=1 t1=40n t2=60n tedge=0.25n rsrc=100 tclkq=0.31n
@@ -10,7 +10,14 @@ vhi hi 0 {vdd}
 
 * the logic's outputs one clock-to-output delay after its edges at t1 and t2:
 * tap co+1 -> co at t1, then hold rises and tap co -> co-1 at t2
-vhold hold_s 0 pwl(0 0 {t2+tclkq} 0 {t2+tclkq+tedge} {vdd})
+* the hold edge and the next 0.55 ns in 25 ps pieces, each a breakpoint: the switches' charge
+* split needs steps that short, and the rest of the run takes steps of up to 0.5 ns
+vhold hold_s 0 pwl(0 0 {t2+tclkq} 0
++ {t2+tclkq+0.1*tedge} {0.1*vdd} {t2+tclkq+0.2*tedge} {0.2*vdd} {t2+tclkq+0.3*tedge} {0.3*vdd} {t2+tclkq+0.4*tedge} {0.4*vdd} {t2+tclkq+0.5*tedge} {0.5*vdd} {t2+tclkq+0.6*tedge} {0.6*vdd} {t2+tclkq+0.7*tedge} {0.7*vdd} {t2+tclkq+0.8*tedge} {0.8*vdd} {t2+tclkq+0.9*tedge} {0.9*vdd}
++ {t2+tclkq+tedge} {vdd} {t2+tclkq+tedge+25p} {vdd} {t2+tclkq+tedge+50p} {vdd} {t2+tclkq+tedge+75p} {vdd} {t2+tclkq+tedge+100p} {vdd} {t2+tclkq+tedge+125p} {vdd}
++ {t2+tclkq+tedge+150p} {vdd} {t2+tclkq+tedge+175p} {vdd} {t2+tclkq+tedge+200p} {vdd} {t2+tclkq+tedge+225p} {vdd} {t2+tclkq+tedge+250p} {vdd} {t2+tclkq+tedge+275p} {vdd}
++ {t2+tclkq+tedge+300p} {vdd} {t2+tclkq+tedge+325p} {vdd} {t2+tclkq+tedge+350p} {vdd} {t2+tclkq+tedge+375p} {vdd} {t2+tclkq+tedge+400p} {vdd} {t2+tclkq+tedge+425p} {vdd}
++ {t2+tclkq+tedge+450p} {vdd} {t2+tclkq+tedge+475p} {vdd} {t2+tclkq+tedge+500p} {vdd} {t2+tclkq+tedge+525p} {vdd} {t2+tclkq+tedge+550p} {vdd})
 rhold hold_s hold {rsrc}
 * together=0: a lone column opens while the rest of the bank still tracks
 vbank_hold bank_hold_s 0 pwl(0 0 {t2+tclkq} 0 {t2+tclkq+tedge} {vdd*together})
@@ -91,16 +98,26 @@ xbf tapf rampf rampf ibias_bf vdd 0 ramp_buf
 vbank avdd vdd 0
 xbank rampc rampf bank_hold avdd 0 bank
 xh rampc vr rampf hold vdd 0 coarse_hold
-vvs vs 0 {0.416+0.032*co}
 * the logic's clock, rising at t1 and t2; both reads of vr fall 0.5 ns before a rising edge
 vclk clk_s 0 pulse(0 {vdd} 0 0.2n 0.2n 9.8n 20n)
 rclk clk_s clk 50
-xcmp vs vr out lo lo clk ibias_cmp vdd 0 comparator
+* the comparator auto-zeroes with vs at the ramp's level, az2 a clock after az1 as the logic
+* releases them, and vs then falls to 16 mv above t(co), so that the column trips on the step at
+* t1. its strobe delay starts from the operating point, and at ss_m20 the first strobe of the
+* steady clock comes at about 54 ns, which sets t1
+vvs vs 0 pwl(0 {0.432+0.032*co} 25n {0.432+0.032*co} 26n {0.416+0.032*co})
+vaz1 az1_s 0 pwl(0 {vdd} {tclkq} {vdd} {tclkq+tedge} 0)
+raz1 az1_s az1 {rsrc}
+vaz2 az2_s 0 pwl(0 {vdd} {20n+tclkq} {vdd} {20n+tclkq+tedge} 0)
+raz2 az2_s az2 {rsrc}
+xcmp vs vr out az1 az2 clk ibias_cmp vdd 0 comparator
 
 .control
 set num_threads=1
 save v(vr) v(rampc) v(rampf) v(tapc)
-tran 0.05n 100n
+tran 0.05n 100n 0 0.5n
+* vr is read once rampf is back from the step at t2, whose kick through the cj array takes
+* about 30 ns to settle at ss_85
 meas tran tap_pre find v(tapc) at=59.5n
 meas tran rampc_pre find v(rampc) at=59.5n
 meas tran vr_pre find v(vr) at=59.5n

@@ -26,7 +26,9 @@ REST_TAP = 16
 # sequence of one held level, ns from the start of its segment
 SETTLE_NS = 150.0
 DWELL_NS = 150.0
-SEGMENT_NS = SETTLE_NS + 3 * DWELL_NS + 50.0
+# the search's chain gains agree with those of 150 ns dwells to 1e-5
+SEARCH_SETTLE_NS = 80.0
+SEARCH_DWELL_NS = 80.0
 AUTOZERO_NS = 150.0
 
 
@@ -105,32 +107,36 @@ def trim_pins(code):
     return " ".join("hi" if (code >> bit) & 1 else "lo" for bit in range(4))
 
 
-def string_deck(header, netlist):
+def string_deck(header, netlist, vdd):
     """Operating point of the fine DAC at every trim code; prints the string span of each."""
     lines = ["fine string span at every trim code", header, netlist,
              ".include benches/sources.spice",
-             "vdd vdd 0 {vdd}", "vlo lo 0 0", "vhi hi 0 {vdd}", ".param code=8"]
+             "vdd vdd 0 {vdd}", "vlo lo 0 0", "vhi hi 0 {vdd}"]
     for bit in range(4):
-        lines.append(f"vtrim{bit} tr{bit} 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}")
+        lines.append(f"vtrim{bit} tr{bit} 0 0")
     sels = " ".join("hi" if tap == REST_TAP else "lo" for tap in range(64))
+    # the tap line feeds only the buffer's gates, which draw no current, so the buffer is left out
     lines.append(f"xdf vfl vfh {sels} tr0 tr1 tr2 tr3 tapf vdd 0 ramp_dac_fine")
-    lines.append("xbf tapf rampf rampf ibias_bf vdd 0 ramp_buf")
     lines.append(".option reltol=1e-6 vntol=1e-9")
     lines.append(".control")
     lines.append("set num_threads=1")
+    # the trim pins are set by alter, which keeps the parsed circuit: an alterparam and reset
+    # for each code read the kit's models again, 1.3 s a code
     for code in CODES:
-        lines += [f"alterparam code={code}", "reset", "op",
+        lines += [f"alter vtrim{bit} dc={vdd if (code >> bit) & 1 else 0:g}" for bit in range(4)]
+        lines += ["op",
                   f"let string_{code} = v(xdf.f63)-v(xdf.f0)",
                   f'echo "string_{code} = $&string_{code}"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def span_deck(header, netlist, code, held):
+def span_deck(header, netlist, code, held, settle_ns=SETTLE_NS, dwell_ns=DWELL_NS):
     """Transient of the fine chain into VR at each held coarse level in turn."""
     ns = lambda value: f"{value:.3f}n"
     edge = 0.2
-    end = AUTOZERO_NS + SEGMENT_NS * len(held)
+    segment_ns = settle_ns + 3 * dwell_ns + 50.0
+    end = AUTOZERO_NS + segment_ns * len(held)
 
     def pwl(points):
         return "pwl(" + " ".join(f"{ns(t)} {v}" for t, v in points) + ")"
@@ -139,21 +145,21 @@ def span_deck(header, netlist, code, held):
     sel = {REST_TAP: [(0, "{vdd}")], 63: [(0, 0)], 0: [(0, 0)]}
     samples = []
     for index, code_c in enumerate(held):
-        start = AUTOZERO_NS + SEGMENT_NS * index
+        start = AUTOZERO_NS + segment_ns * index
         level += [(start, level[-1][1]), (start + 5 * edge, coarse_level(code_c))]
         vs += [(start, vs[-1][1]), (start + 5 * edge, round(coarse_level(code_c) + 0.016, 4))]
-        open_at = start + SETTLE_NS
+        open_at = start + settle_ns
         hold += [(open_at, 0), (open_at + edge, "{vdd}")]
-        moves = [(open_at + 5, 63), (open_at + DWELL_NS, 0), (open_at + 2 * DWELL_NS, 63),
-                 (open_at + 3 * DWELL_NS, REST_TAP)]
+        moves = [(open_at + 5, 63), (open_at + dwell_ns, 0), (open_at + 2 * dwell_ns, 63),
+                 (open_at + 3 * dwell_ns, REST_TAP)]
         current = REST_TAP
         for at, tap in moves:
             sel[current] += [(at, "{vdd}"), (at + edge, 0)]
             sel[tap] += [(at, 0), (at + edge, "{vdd}")]
             current = tap
-        close_at = open_at + 3 * DWELL_NS + 20
+        close_at = open_at + 3 * dwell_ns + 20
         hold += [(close_at, "{vdd}"), (close_at + edge, 0)]
-        samples.append((code_c, [open_at + DWELL_NS - 1, open_at + 2 * DWELL_NS - 1, open_at + 3 * DWELL_NS - 1]))
+        samples.append((code_c, [open_at + dwell_ns - 1, open_at + 2 * dwell_ns - 1, open_at + 3 * dwell_ns - 1]))
 
     sels = " ".join(f"sf{tap}" if tap in sel else "lo" for tap in range(64))
     lines = ["fine ramp span at the comparator input", header, netlist,
@@ -168,7 +174,9 @@ def span_deck(header, netlist, code, held):
              "xrtapc tapc_s tapc 0 sky130_fd_pr__res_high_po_0p69 l=6.5",
              "xbc tapc rampc rampc ibias_bc vdd 0 ramp_buf",
              "", "* hold and fine tap selects, bridge-like edges",
-             f"vhold hold_s 0 {pwl(hold)}", "rhold hold_s hold 100"]
+             f"vhold hold_s 0 {pwl(hold)}", "rhold hold_s hold 100",
+             "* the bank's holds on their own line, opening and closing with the column's",
+             f"vbank_hold bank_hold_s 0 {pwl(hold)}", "rbank_hold bank_hold_s bank_hold 100"]
     for tap, points in sel.items():
         lines.append(f"vsf{tap} sf{tap}_s 0 {pwl(points)}")
         lines.append(f"rsf{tap} sf{tap}_s sf{tap} 100")
@@ -176,11 +184,12 @@ def span_deck(header, netlist, code, held):
               f"xdf vfl vfh {sels} {trim_pins(code)} tapf vdd 0 ramp_dac_fine",
               "xbf tapf rampf rampf ibias_bf vdd 0 ramp_buf",
               "* avdd: a node named like the vdd parameter becomes it two levels down",
-              "vbank avdd vdd 0", "xbank rampc rampf hold avdd 0 bank",
+              "vbank avdd vdd 0", "xbank rampc rampf bank_hold avdd 0 bank",
               "xh rampc vr rampf hold vdd 0 coarse_hold",
               "* the comparator loads vr with its latch held in reset; a running clock would only slow the run",
               "xcmp vs vr out az1 az2 hi ibias_cmp vdd 0 comparator",
-              ".option reltol=1e-5 vntol=1e-9 abstol=1e-13",
+              # chgtol 30 fC, as in the whole-circuit deck: the few-fF driver nodes set fewer steps
+              ".option reltol=1e-5 vntol=1e-9 abstol=1e-13 chgtol=3e-14",
               ".control", "set num_threads=1", "save v(vr) v(tapf)",
               f"tran 0.5n {ns(end)} 0 2n"]
     for code_c, times in samples:
@@ -224,11 +233,12 @@ def search(setup, header27):
     the string span of every code from an operating point each. The code whose
     worst span over the held levels lies nearest 64 LSB is chosen.
     """
-    text = spice_run.include_paths(string_deck(header27, setup.netlist))
+    text = spice_run.include_paths(string_deck(header27, setup.netlist, setup.vdd))
     found = spice_run.run(text, setup.dir, "trim_string")
     names = [f"string_{code}" for code in CODES]
     string_spans = {code: value for code, value in zip(CODES, check_figures(found, names, "trim_string").values())}
-    text = spice_run.include_paths(span_deck(header27, setup.netlist, NOMINAL_CODE, HELD_CODES))
+    text = spice_run.include_paths(span_deck(header27, setup.netlist, NOMINAL_CODE, HELD_CODES,
+                                             SEARCH_SETTLE_NS, SEARCH_DWELL_NS))
     found = spice_run.run(text, setup.dir, "trim_gain")
     check_figures(found, span_names(HELD_CODES), "trim_gain")
     spans, _ = held_spans(found, HELD_CODES)

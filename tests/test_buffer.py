@@ -168,7 +168,8 @@ def test_load_columns_wrong_width():
         buffer.load_columns(CASES / "buffer_two_columns.txt", 3)
 
 
-def write_run(folder, skip=None):
+def write_run(folder, skip=None, steps=2):
+    (folder / "run.log").write_text(f"ramp buffers joined by the bank\nsteps = {steps}\n")
     freq = np.logspace(4, 9, 251)
     files = {
         "buffer_fine.txt": fine_record(2 * NS, 3 * NS),
@@ -209,3 +210,39 @@ def test_main_fails_on_a_garbled_file(tmp_path, capsys):
     (tmp_path / "buffer_loop10.txt").write_text((CASES / "buffer_garbled.txt").read_text())
     assert buffer.main(tmp_path) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_main_loop_alone_prints_the_margins(tmp_path, capsys):
+    write_run(tmp_path, skip="buffer_fine.txt", steps=0)
+    (tmp_path / "buffer_coarse.txt").unlink()
+    assert buffer.main(tmp_path) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert sorted(figures) == ["phase_margin", "phase_margin_19p"]
+    assert float(figures["phase_margin"]) == pytest.approx(two_pole_margin(1000.0, 1e5, 2e8), abs=0.3)
+
+
+def test_main_coarse_step_alone(tmp_path, capsys):
+    write_run(tmp_path, skip="buffer_fine.txt", steps=1)
+    assert buffer.main(tmp_path) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert "settle_ns" not in figures
+    assert float(figures["coarse_residual_lsb"]) == pytest.approx(32 * math.exp(-20 / 4), rel=2e-3)
+
+
+@pytest.mark.parametrize("steps, name", [(1, "buffer_coarse.txt"), (2, "buffer_fine.txt")])
+def test_main_fails_when_a_promised_record_is_missing(tmp_path, capsys, steps, name):
+    write_run(tmp_path, skip=name, steps=steps)
+    assert buffer.main(tmp_path) == 1
+    assert name in capsys.readouterr().err
+
+
+def test_main_fails_without_the_log(tmp_path, capsys):
+    write_run(tmp_path)
+    (tmp_path / "run.log").unlink()
+    assert buffer.main(tmp_path) == 1
+    assert "run.log" in capsys.readouterr().err
+
+
+def test_step_records_garbled_log():
+    with pytest.raises(buffer.MeasurementError):
+        buffer.step_records(CASES / "buffer_steps_garbled.log")

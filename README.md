@@ -28,7 +28,9 @@ hold fault was caught by boundary) and signoff/ramp_buf.toml SIGNOFF PASS. The f
 drawn (layout/ramp_buf.tcl), and every figure of a bench that uses either ramp buffer, both being
 this one cell, comes from its capacitance-only extraction; the other blocks are schematics with
 junction areas and estimated wire loads. No figure comes from the model, which is not built yet.
-Rows in signoff/pending are marked open.
+Rows in signoff/pending are marked open. Every whole-circuit conversion opens the bank's nine
+hold cells with the column's own hold, as when the whole bank trips on one step; benches/held_level.sp
+judges that case (held_level) and a column opening alone while the bank tracks (hold_pedestal).
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|

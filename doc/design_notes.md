@@ -322,15 +322,176 @@ to 646 s of ngspice against 200 to 250 s with the five-stage cell, and each plac
 its trim search and two placement runs now takes about 17 minutes of one core.
 
 **Fine phase on a floating VR.** benches/fine_phase.sp (written by benches/make_fine_phase.py)
-replays one column's fine phase from the DAC cells, both buffers and the bank: the sample phase as
-the logic runs it, two coarse steps to T(co) with the hold opening on the edge that reads the
-trip, the fine ramp from tap 16 to 63 with RAMPC back at T(31), and the staircase one tap a cycle
-until the comparator trips. A second run with VS 0.2 V lower, where the comparator stays steered,
-gives VR's gain from RAMPF; the figure is how far VS − VR moved between the hold and the fine trip
-beyond what RAMPF's move explains. At tt it read +0.0003, −0.028 and −0.059 LSB for VS − T(16) =
-1, 16 and 31 mV (trips at Df = 16, 32 and 47): the comparator returns to balance at the fine trip
-from the tripped state of the hold instant with only a few tens of mV between them, so its gate
-charge moves little; the kick that matters is the one from the steered state in the coarse phase.
+replays the fine phase of three columns, whose VS sit 31, 16 and 1 mV above T(16), from the DAC
+cells, both buffers and the bank: the sample phase as the logic runs it, two coarse steps to
+T(co) with the hold opening on the edge that reads the trip (seven more hold cells of the bank on
+a line of their own that opens on the same edge), and the fine ramp from tap 16 to 63 with RAMPC
+back at T(31). From tap 63 the ramp jumps to four taps above the 31 mV column's expected trip and
+steps down one tap a cycle for seven cycles, then does the same for the 16 mV column and for the
+1 mV column, whose trip ends the run 3 ns later; the staircase only falls, as in a conversion. A
+fourth column on the same ramps, whose VS sits 0.2 V below the middle one so that its
+comparator stays steered, gives VR's gain from RAMPF. With the seven hold cells the ramps carry
+the ten columns of the bank and the steered one. The figure is how far VS − VR moved between the
+hold and each column's fine trip beyond what RAMPF's move explains, printed once for each column;
+none is printed when a column trips outside its own stretch of the staircase or within two taps
+of its jump, or when the steered column trips. VS lands 5.9 mV (tt) to 8.0 mV (ss) above its
+target, because the pixel's gain through the sampler is not known ahead, so both coarse
+references move by the middle column's error once the sampler has opened and before the coarse
+ramp starts (ngspice stop, alter and resume), in place of a separate placement run; the outer
+columns then land up to 0.13 LSB (tt) and 0.25 LSB (ff_85) further from their targets than the
+middle one. Figures (fine_kick, signoff sim of fine_phase at each corner, working tree with the
+three-column deck; CPU is user time of one core with the machine loaded to 2 to 6 of its 8 cores):
+
+| Corner | 31 mV | 16 mV | 1 mV | Df | placed | CPU |
+|---|---|---|---|---|---|---|
+| tt | −0.041 | −0.023 | −0.003 | 47, 32, 17 | −0.04 to +0.13 LSB | 134 s |
+| ss_m20 | −0.190 | −0.072 | −0.010 | 47, 32, 17 | +1.14 to +1.17 LSB | 128 s |
+| ss_85 | −0.122 | −0.067 | −0.006 | 47, 32, 17 | +0.10 to +0.31 LSB | 160 s |
+| ff_85 | +0.106 | +0.052 | +0.001 | 46, 31, 16 | −0.95 to −0.70 LSB | 141 s |
+
+The earlier deck replayed one column a run, one run for each level (1674 s for the row's twelve
+runs). Its figures were −0.046, −0.023 and −0.002 LSB at tt, −0.193, −0.074 and −0.011 at ss_m20,
+−0.131, −0.068 and −0.007 at ss_85 and +0.099, +0.052 and −0.003 at ff_85 (31, 16 and 1 mV), so the
+two decks agree within 0.009 LSB at every point. At ss_85 the 31 mV trip came one tap later than
+before (Df = 47 against 48), with the column placed 0.08 LSB lower. The deck runs with
+chgtol = 3e-14 and rshunt = 1e14: without them the same deck read −0.0407, −0.0229 and −0.0028
+LSB at tt (180 s) and −0.1920, −0.0733 and −0.0096 LSB at ss_m20 (158 s), within 0.003 LSB of the
+figures above (1367 against 2219 rejected time points at tt, by rusage). A second run of the deck
+at tt and at ss_m20 gave the same figures to the last digit and took 231 s each: CPU time on this
+machine, a virtual one, varies by up to 1.8 times with the host's load. By time points the row
+costs 43 % of the one-column deck's (6618 against three runs of 5128 at tt).
+
+The comparator returns to balance at the fine trip from the tripped state of the hold instant,
+and the return moves VS − VR by up to −0.19 LSB at ss_m20, 31 mV, against the ±0.25 LSB row.
+placed is VS against its target at the hold read: the coarse trip's kick moves VS after the
+sampler opens, most at ss_m20 and ff_85 (comparator_kick), so the trips fall a tap from the
+expected one there. At ff_85 and 1 mV the one-column deck saw a trip two taps late, so each
+stretch keeps two cycles after the expected trip, and the last one, which ends the run at the
+trip, keeps four.
+
+**The comparator's threshold on the real fine staircase.** benches/fine_staircase.sp (written by
+benches/make_fine_staircase.py, measured by benches/fine_staircase.py) puts ten whole columns,
+the column and the bank's nine each with its own pixel level 0.08 LSB apart, on the fine DAC
+cell and the drawn buffer, with the sample phase, the hold and the move to tap 63 as in the
+fine-phase replay. A first staircase from tap 35 to 29 trips every column and shows roughly
+where the threshold lies, and the fine references (bench sources) move so that the columns'
+overdrives at tap 32 straddle it. Three staircases then run from tap 35 to 32 one tap a cycle,
+each after a cycle on tap 63 and with the references 0.027 LSB of overdrive lower than the one
+before. A settled pass follows: a cycle on tap 63, so that every column arrives untripped, then
+tap 32 held while the references ramp down by 0.52 LSB over 8 cycles. The overdrive is VS − VR
+with the taps settled, taken from straight lines through each column's untripped readings on the
+ramp; only decisions reached from an untripped cycle count. resolution_lsb is the staircase's
+threshold less the settled one. Figures (fine_resolution, signoff sim of fine_staircase at each
+corner, buffer extracted and the rest schematic, working tree of this deck):
+
+| Corner | resolution_lsb | decision bounds | settled threshold | CPU |
+|---|---|---|---|---|
+| tt | +0.075 | +0.053 to +0.096 | −0.12 LSB | 313 s |
+| ss_m20 | +0.281 | +0.259 to +0.302 | +0.80 LSB | 283 s |
+| ss_85 | +0.187 | +0.167 to +0.208 | −0.13 LSB | 257 s |
+| ff_85 | +0.028 | +0.019 to +0.037 | −0.10 LSB | 269 s |
+
+fine_resolution misses at both slow corners. The deck before this one ran four staircases 0.02
+LSB apart and a 12-cycle ramp with no cycle on 63 before it, 406 to 466 s a corner (1752 s for the
+row), and read +0.083, +0.250, +0.205 and +0.032 LSB (bounds 0.070 to 0.096, 0.235 to 0.265,
+0.190 to 0.220 and 0.019 to 0.045). Three staircases and an 8-cycle ramp alone, on the same
+circuit, read +0.0755, +0.2486, +0.1878 and +0.0283 LSB in 248, 231, 241 and 242 s, but their
+bounds at ss_m20 widened to 0.215 to 0.283: columns that reach the settled pass tripped hold
+their state 0.16 LSB or more below the threshold there (below), so only four columns took part in
+the ramp, and the settled lines of the two columns whose staircase decisions bracket the
+threshold came from tripped readings less the mean step that tripping makes. The cycle on 63
+gives those two columns untripped readings; their staircase decisions, identical in the two
+runs, then map 0.022 and 0.026 LSB higher, which is the +0.031 LSB between the two figures at
+ss_m20. The 12-cycle ramp of the earlier deck had bracketed the settled threshold closely at
+ss_m20 by chance of where the four columns fell. chgtol = 3e-14 and rshunt = 1e14 moved
+resolution_lsb by 0.0000 at tt and −0.0015 LSB at ss_m20 (three-staircase deck without the cycle
+on 63: 0.07548 against 0.07550 in 328 against 248 s, 0.2502 against 0.2486 in 305 against 231 s),
+although they moved both thresholds together by about 0.1 LSB at ss_m20. The CPU figures vary by
+about a fifth with the machine's load: the cycle on 63 adds 1.5 % of time points at tt (6608
+against 6512 accepted), while the tt run took 313 s against 248 s.
+
+**VR lags at the strobe; it does not overshoot.** Waveforms of the replay at ss_m20, 16 mV, on a
+steady step: the old tap's break kicks the floating tap line by −1.1 mV and the new tap's make
+leaves it 1.9 steps above its final level 3.5 ns after the edge, from where it settles with
+3.2 ns (about 11 kohm of tap switch and string, so about 0.3 pF of tap line). RAMPF trails the tap
+line by up to 0.36 mV at 8 ns and 0.11 mV at the strobe (14.6 ns), so it is 15 % of its step
+short there, and VR, which follows it with the hold capacitor's gain of 0.94, sits 0.14 LSB
+above its settled level while still falling at about 0.06 LSB/ns; the first stage's 1.7 ns and
+the latch's integration turn that into the 0.25 LSB above. At tt RAMPF is 5 % short at the
+strobe (14.2 ns). The buffer bench alone (benches/ramp_buf_step.sp, an ideal step through the
+same tap line into 10 pF) leaves 12.5 % at ss_m20 and 2.4 % at tt 10.6 ns after the step, so
+most of the lag is the linear response of the tap line's RC and the buffer's loop, and the make's
+kick adds about two points; the CJ array in series with the floating VR nodes changes little.
+The latch's precharge, from 11.1 ns at ss_m20, kicks VS and VR alike (about +0.65 mV each within
+1 ns, decaying towards the strobe) and the strobe kicks them back (−0.64 and −0.80 mV); read on
+VR alone this looks like VR standing a whole step past its final value at 12 ns and 0.4 of one
+at the strobe, but the comparator sees it as common mode.
+
+**What would mend the staircase's lag (first estimate).** The lag at the strobe falls as
+exp(−t/3.1 ns) with the time t from the make to the strobe at ss_m20, so halving resolution_lsb
+there needs about 2 ns more of it or a 30 % faster chain. The make comes about 2 ns after the break,
+held back by the weak first-stage pull-down and second-stage pull-up of each tap driver (0.42/2
+and 0.42/0.15 um), which only the break-before-make needs; stronger ones that make 1.5 ns earlier
+would take ss_m20 to about 0.16 LSB, a change to the fine DAC cell's drivers with dac_timing and
+fine_span rerun, and no layout. Fewer junctions on the tap line (a
+two-level select of eight groups of eight) would take its 3.2 ns to about 2 ns at the cost of a
+second switch in series and eight more drivers. A faster fine buffer at the slow corners costs
+tail current against the power row (analog part 3.33 mW of 4 mW) and phase margin, and the
+buffer is drawn, so its layout, LVS and extraction are redone. A later strobe is not available
+(above). The lag repeats at every fine step, so at one corner it acts as an offset of the fine
+range; it eats into the code-error budget of the boundary rows rather than into linearity.
+
+**The tap switches' kicks set the lag (three attempts, none adopted).** A probe deck run by hand
+(the fine DAC cell stepping from tap 35 to 32 one tap a cycle into the extracted fine buffer,
+ten coarse-hold cells open on RAMPF, signoff sim at ss_m20 on this working tree, not kept) leaves
+RAMPF 17.7 % of its step short 14.6 ns after the edge, at the strobe, and the tap line 4.7 %.
+The same buffer driven from a 100 ohm source that steps 2.3 ns after the edge is 1.5 % short
+there. The tap line's tail after the make does not start from the old level: around the break
+and the make the switches' gate edges throw the line up to 2.25 steps (attempt 1) or 3.5 steps
+(attempt 2) above its final level, and RAMPF follows that tail through the buffer. With the
+make-side devices of attempt 1 the line falls to 0.6 of a step above its final level 1 ns after
+the edge and stands 2.25 steps above it 1 ns later; RAMPF leaves its old level only 4 ns after
+the edge. The kicks weigh far more than the two points estimated above.
+Three attempts at the tap cell (ramp_dac_fine_tap), each run as copies of the cells through a copy
+of the configuration: fine_resolution by signoff sim of fine_staircase (the deck with three
+staircases and the cycle on 63), dac_timing by signoff sim of benches/dac_timing.sp at every
+corner, for attempts 2 and 3 with the fine break and make read on the PMOS gate alone; the probe
+column is RAMPF short at the strobe at ss_m20.
+
+| | Tap cell | fine_resolution tt, ss_m20, ss_85, ff_85 (LSB) | dac_timing margin tt, ss_m20, ss_85, ff_85 (ns) | Least break-before-make gap | Probe |
+|---|---|---|---|---|---|
+| Cell | as in cells/ | +0.075, +0.281, +0.187, +0.028 | 1.074, 1.427, 1.156, 0.784 | 0.384 ns, ss_m20 (fine taps 0.389 ns) | 17.7 % |
+| 1 | xi1n 0.42/1 (from 0.42/2), xi2p 0.84/0.15 (from 0.42/0.15) | +0.048, +0.164, +0.144, +0.041 | 0.884, 1.160, 0.945, 0.649 | 0.068 ns, ss_m20 | 11.7 % |
+| 2 | xi1n 0.42/1, PMOS-only switch 4/0.35, no second inverter | +0.021, +0.109, +0.055, −0.038 | 0.905, 1.128, 0.969, 0.669 | 0.101 ns, ss_m20 | 6.6 % |
+| 3 | xi1n 0.42/0.8, PMOS-only switch 6/0.35, no second inverter | −0.005, +0.105, +0.028, −0.093 | 0.894, 1.097, 0.957, 0.667 | 0.092 ns, ss_m20 | 5.7 % |
+
+Decision bounds at ss_m20: 0.259 to 0.302 (cell), 0.144 to 0.185, 0.089 to 0.129 and 0.076 to
+0.135 LSB; at ff_85 for attempt 3, −0.113 to −0.072. Attempt 1 is the mend proposed above: the
+make moves 0.73 ns earlier at ss_m20 (PMOS gate 0.5 V past the line at 2.00 against 2.73 ns after
+the select edge); the smaller xi1n gate also loads si less, which brings the break 0.33 ns
+earlier, and the gap at ss_m20 is nearly used up. Attempt 2 drops the NMOS half of each switch and
+the second inverter that drove it, to take the NMOS gate's edge off the line: the fine taps
+(0.85 to 0.98 V) leave the LVT PMOS 0.85 V or more of gate drive at 1.7 V, and at taps 3 to 0, the
+lowest, the probe leaves 6.1 % against 11.8 % for the cell. The line now dips 1.3 steps just
+before the break and stands 3.5 steps above its final level 2 ns after the edge, and at ss_m20
+RAMPF overshoots to 1.3 steps 3 ns after the edge before it settles. At ff_85 RAMPF is 2.9 %
+past its final level at the strobe in the probe, and the staircase trips early: −0.038 LSB, and
+−0.093 LSB with the 6 um switch of attempt 3, whose 0.004 LSB gain at ss_m20 lies inside the
+decision bounds. A half-size PMOS dummy on the line, gated by the second inverter, made the probe
+worse (24 %) and was not run further. No attempt meets the row at ss_m20, so the cell stays as it
+was, and fine_span and fine_settling were not run on the attempts. What is left at ss_m20 is the
+line's excursion around the break and the make, which the break-before-make order keeps: the next
+steps are switches whose break and make put equal and opposite charge on the line at nearly the
+same instant, or a faster fine buffer.
+
+**Hysteresis after a trip at ss_m20.** On the settled pass at ss_m20, columns that arrive at tap
+32 tripped stay tripped for all 14 cycles down to +0.54 LSB of settled overdrive, while columns
+that arrive untripped trip only from +0.72 LSB, so a trip leaves at least 0.17 LSB of hysteresis
+there; the settled threshold also moved by about 0.03 LSB between two placements of the columns,
+whose staircases before the settled pass differ. At tt and ss_85 the columns that arrive tripped
+sit above the settled threshold, so no hysteresis shows. In the conversion the comparator reaches
+every fine trip untripped, which is the case the bench counts; the cause in the latch or the
+first stage was not traced.
 
 **The column bench's operating point converged only through ngspice's transient fallback.**
 Gmin and source stepping failed at every corner, with the comparators, samplers and hold cells each
@@ -524,6 +685,70 @@ is the part that no dummy size moves alone. The cell stays as committed, which m
 with the bank opening together at tt and ff_85 in these runs (−0.34 to +0.36 LSB) and leaves
 hold_pedestal (the lone case at T(1) on a stiff ramp) open in signoff/pending.
 
+**The held-level bench's comparator was cut off.** held_level tied the comparator's auto-zero
+inputs low from the start, so its first-stage gates floated where the operating point left them
+(1.64 V at ss_m20), the input pair was off, and each strobe pulled the first-stage outputs 0.18 V
+below ground through the storage capacitors. Its kick on VR then followed the run's history rather
+than a trip: with the trip step 20 ns earlier the held level at ss_m20 and T(23) moved from −0.23
+to −0.35 LSB (copies of the deck run by hand, the comparator's nodes saved). Fix: the comparator
+auto-zeroes at the operating point with VS at the ramp's level T(co+1), AZ1 and AZ2 release a clock
+apart as the logic releases them, and VS then falls to 16 mV above T(co), so that the column trips
+on the step at t1 with its pair in its working range. With the earlier deck's 50 ps steps this
+moved the held levels by up to 0.06 LSB (ss_m20, T(1), lone column, 0.261 to 0.202 LSB).
+
+**The comparator's strobe delay starts from the operating point.** Its 200 kohm and 40 fF delay
+node starts at a rail and needs a few clocks to reach its steady swing, so at ss_m20 the first
+strobe of the steady clock comes at 54 ns. With the trip step at 20 ns that strobe fell after the
+hold edge, the trip was decided with VR already floating, and the held level at ss_m20 and T(16)
+moved from −0.36 to −0.47 LSB. The trip step therefore stays at 40 ns.
+
+**The held step at T(1) needs steps of a few tens of picoseconds through the hold edge.** At T(1)
+only the NMOS switch conducts, and on a copy of the deck with the comparator auto-zeroed a lone
+column at ff_85 read 1.152, 1.162, 1.139, 1.101 and 1.031 LSB with time-step ceilings of 12.5, 25,
+50, 100 and 200 ps (tt: 0.624, 0.648, 0.621, 0.589 and 0.586 LSB). VR differs between these runs
+only in the 0.2 ns in which the switch turns off, and the difference then stays. Fix: breakpoints
+every 25 ps through the hold edge and the 0.55 ns after it, and a 0.5 ns ceiling elsewhere. Where
+the bench as it now stands and the same bench with the earlier 50 ps ceiling differ by more than
+0.02 LSB (tt and ff_85 at T(1) and ff_85 at T(16), lone; ff_85 at T(1), together; ss_m20 and ss_85
+at T(7), lone), a 12.5 ps run agrees with the former within 0.006 LSB and with the latter only
+within 0.053 LSB; at the other 34 points the two agree within 0.02 LSB. A run now takes about 3800
+Newton iterations against 7100.
+
+**The held level is read 40 ns after the hold.** The coarse step at t2 kicks RAMPF through the CJ
+array once more, and at ss_85 RAMPF is still 0.5 mV high 19.5 ns later; the floating VR follows it
+through CJ. Read one clock after the hold, the lone column at ss_85 and T(16) gave −0.41 LSB
+against −0.87 LSB 40 ns after it (copies of the earlier deck). The read stays 39.5 ns after the
+hold, where RAMPF at ss_85 is back within 0.01 mV of its level before the steps.
+
+**Held level with the bank together and with a lone column (lone column open).** held_level.sp
+runs both cases on the DAC cells, the extracted buffers and the bank: together = 1 for the row
+held_level and together = 0 for hold_pedestal, which no longer reads a step on the column bench's
+stiff 100 ohm ramp. Figures in LSB, `signoff sim signoff/illstair.toml held_level -j 2 --corner
+tt,ss_m20,ss_85,ff_85` on the working tree of this change:
+
+| Corner | Case | T(1) | T(7) | T(16) | T(23) | T(30) |
+|---|---|---|---|---|---|---|
+| tt | together | +0.276 | +0.128 | −0.092 | −0.279 | +0.091 |
+| tt | lone | +0.622 | +0.079 | −0.291 | −0.258 | +0.026 |
+| ss_m20 | together | +0.229 | +0.186 | −0.353 | −0.262 | −0.148 |
+| ss_m20 | lone | +0.192 | −0.102 | −0.560 | −0.250 | −0.170 |
+| ss_85 | together | +0.243 | +0.114 | −0.709 | −0.049 | −0.310 |
+| ss_85 | lone | +0.082 | −0.204 | −0.887 | −0.083 | −0.460 |
+| ff_85 | together | +0.305 | +0.007 | −0.079 | +0.089 | +0.268 |
+| ff_85 | lone | +1.156 | +0.324 | −0.077 | +0.075 | +0.182 |
+
+With the bank opening together only ss_85 at T(16) misses, by the cause in the ramp buffer's entry
+above (RAMPF 0.67 mV above F(16) just before the hold edge). A lone column misses at five points,
+for two causes. At T(1) (tt, ff_85) the waveforms at ff_85 show that when the bank opens
+alongside, RAMPC swings by −62 and then +25 mV within 0.5 ns of the hold edge and VR follows it
+while the column's switch closes, whereas alone RAMPC moves by −5 and +1 mV, VR falls 13.6 mV as
+hb falls, and the dummies, sized in runs with the bank opening together, then return more charge
+than the switch left on VR: +1.2 mV once RAMPF is back. At T(16) (ss_m20, ss_85) and T(30)
+(ss_85) RAMPF is 0.43 to 0.68 mV from F(16) just before the hold edge, which brings about 0.4 to
+0.65 LSB; the rest at T(16), −0.15 LSB (ss_m20) and −0.25 LSB (ss_85), is the lone switch's own
+dip near mid-rail (entry above). The cell was not changed here, and hold_pedestal stays in
+signoff/pending with 1.16 LSB (ff_85, T(1)).
+
 **Sample switch dummies turned on before their switches were off.** The NMOS dummy was gated by
 shsb, one inverter from SHS, and turned on while its switch, two inverters away, still
 conducted. Fix: a third inverter gates the NMOS dummy, so that each dummy turns on a stage after
@@ -541,6 +766,86 @@ digits) and a 0.5 ns ceiling on the time step (47 s against 70 s for the same ru
 to seven digits; both runs by hand of the deck that benches/sample_phase.py writes). Aimed at held_level, 20 short runs in place of the four boundary conversions, the planted hold
 fault could catch nothing in the CI run of commit 3b9f348, because held_level is open at ss_85;
 it is aimed at boundary again.
+
+**What sets the whole conversion's time step.** The conversion deck at tt (0.9125 V, the CI deck
+of commit ca05b15 run alone with rusage) took 51534 time points, 14347 of them rejected. After the
+sample phase its accepted points fall, a 20 ns cycle from the clock's rising edge, about 34 at the
+rising edge, 16 on the select bridges' ramps 0.3 ns later, 41 on the tap drivers' break and make
+2 to 3.6 ns after the edge, 54 on the latch's precharge 7 to 10 ns after it (the strobe delay's
+slow RC into a long-channel inverter), 36 at the falling edge and 64 on the strobe and the latch's
+regeneration 13.5 to 16.5 ns after it: 284 a cycle, all on real edges, and 10 to 20 in between.
+trtol = 1, 15 or 30 and itl4 = 40 gave the same time points, iterations and figures to every
+digit, because ngspice replaces trtol with 1 in any deck with XSPICE devices ("Reducing trtol to 1
+for xspice 'A' devices" in the log), 7 times tighter than every other bench of the project.
+`set xtrtol=7` gives the default back; the bridges and the co-simulated logic integrate nothing.
+The charge tolerance chgtol (default 10 fC) floors the charge that reltol is taken of, so it
+sets how closely the few-fF nodes of the drivers and the latch are followed and leaves every node
+of more than 0.1 pC as it was (CJ, the coupling capacitors, CH, the bank). The same deck, one run
+each:
+
+| Setting | Time points (rejected) | vin_held | Dc, Df, D |
+|---|---|---|---|
+| as in CI | 51534 (14347) | 0.912464 V | 15, 48, 512 |
+| chgtol 30 fC | 37616 (9946) | 0.912490 V | 15, 48, 512 |
+| chgtol 0.1 pC | 25166 (6075) | 0.912471 V | 15, 48, 512 |
+| chgtol 0.3 pC | 17083 (3372) | 0.912468 V | 15, 48, 512 |
+| chgtol 1 pC | 11149 (1107) | 0.912484 V | 15, 49, 513 |
+| xtrtol 7 | 27265 (6693) | 0.912475 V | 15, 48, 512 |
+| xtrtol 7, chgtol 30 fC | 18963 (3899) | 0.912470 V | 15, 48, 512 |
+| xtrtol 7, chgtol 0.1 pC | 12709 (1809) | 0.912481 V | 15, 48, 512 |
+| xtrtol 7, chgtol 0.3 pC | 9345 (145) | 0.912325 V | 16, 17, 513 |
+
+At ss_m20 (the conversion bench's deck at 0.9125 V) the settings as in CI, rshunt alone, rshunt
+with xtrtol 7, and these with chgtol 30 fC or 0.1 pC took 45432, 45395, 25905, 18507 and 12488
+time points, every one converting to Dc = 15, Df = 49, D = 513 with vin_held 0.912477 to
+0.912497 V. 0.9125 V lies 0.5 mV above T(16), so its coarse decision is marginal and shows a
+numerical error first: 1 pC alone and 0.3 pC with xtrtol 7 moved it, 0.1 pC with xtrtol 7 left
+both corners' codes and VS, VR, RAMPC and RAMPF at every decision within 0.02 mV of the deck as it
+was. The whole-circuit deck runs with xtrtol 7 and chgtol 0.1 pC. The trim search's deck, which
+has no XSPICE devices, runs at chgtol 30 fC; its chain gains agreed with the default to 1e-5 at
+tt, ss and ff, with 80 ns dwells in place of 150 ns.
+
+**The placement runs at ss_m20.** A placement run (one column on ideal ramps, 850 ns) took 9 s at
+tt but 230 s at ss_m20: 988781 Newton iterations for 36885 time points, 27 a point, and steps of
+about 9 ps through most of the sample phase. A resistor of 1 Tohm from the latch input x2a to
+ground alone took the first 230 ns from 285402 iterations to 5569; at 1, 10 and 100 Tohm on every
+node (rshunt) the same, so any path of its own for that node, held at vl by its auto-zero switches
+with no current through them, ends the search. rshunt = 1e14 puts 10 fS on every node, a
+hundredth of gmin and about 0.01 uV of droop on VS over a conversion. At tt it moved no time point.
+
+**A conversion bench before and after.** The four benches run side by side on one machine
+(signoff sim of the conversion bench at 0.9125 V on the tree of commit ca05b15 and on the tree
+that adds these settings, the machine otherwise loaded to about 2):
+
+| Corner | Bench before | Bench after | Trim search | Placement | Conversion | Code, vin_held |
+|---|---|---|---|---|---|---|
+| tt | 848 s | 306 s | 74 s, 36 s | 18 s, 7 s | 753 s, 260 s | 512, 0.91246 and 0.91250 V |
+| ss_m20 | 1148 s | 295 s | 70 s, 41 s | 468 s, 8 s | 607 s, 243 s | 513, 0.91248 and 0.91247 V |
+
+The trim search's string deck now sets the trim pins by alter on one parsed circuit (2.4 s
+against 22 s for the sixteen codes) and leaves the buffer out, whose gates draw no current from
+the tap line; its gain deck dwells 80 ns in place of 150 ns.
+
+held_level and hold_pedestal share benches/held_level.sp, five levels at each of four corners in
+each case, 40 runs. A run of the deck as it now stands took 32, 27, 18 and 23 s of one core at tt,
+ss_m20, ss_85 and ff_85 (T(16), bank together, ngspice alone on the shared machine), against 52, 46,
+56 and 53 s for the earlier deck, and `signoff sim` of both rows at every corner with two runs at a
+time took 1196 s of user time (10 minutes), against 1604 s for the earlier deck's 40 runs.
+
+**The planted hold fault against the short benches.** On a copy of the tree with
+tests/faults/hold_dummy_full_size.patch applied, the held level is +4.3 to +15.5 LSB at all 40
+points of held_level.sp (+9.9 LSB at tt and T(7), bank together), but both rows on it miss without
+the fault (held_level at ss_85 and T(16), hold_pedestal at five points), so neither can catch it.
+The other short benches that contain the cell do not move past a limit: hold_on_resistance stays
+at 1167 ohm (ss_m20), hold_droop goes from 0.012 to 0.021 LSB (ff_85), dac_timing from 0.779 to
+0.762 ns (ff_85), and the column bench's C_VR from 38.6 to 49.0 fF and alpha from 0.946 to 0.933
+(ss_m20), for which no row exists (signoff sim of column at ss_m20 and ff_85 and of dac_timing at
+every corner, with and without the patch). The held level at T(1) and T(7) with the bank opening
+together, which a designer would expect to see a dummy slip first because the NMOS switch and its
+dummies carry those levels, is met at every corner without the fault (+0.007 to +0.305 LSB) and
+reads +7.5 to +14.6 LSB with it. The held-level row is split there: held_level_low holds T(1)
+and T(7), met at every corner and gating, and held_level T(16) to T(30), open at ss_85; the fault
+is aimed at held_level_low, eight runs of the held-level bench in place of four conversions.
 
 **Placement runs on ideal ramps.** Each placement run simulated the whole circuit through the
 sample phase, 150 to 175 s a run and two or three of them a conversion bench (CI run of commit
@@ -572,6 +877,28 @@ bench's transient, which every one of its 28 runs makes although eight of them s
 only a phase margin, and the whole conversion itself. Earlier
 runs: 1556 s (commit f5e1213, before its fault patch was current) and 2189 s (commit 5293f3e, with
 the fault's four conversions, 582 s), both with the five-stage comparator.
+
+**Fine-phase replay at a fraction of its cost.** The replay of the whole staircase, twice, after a
+placement run took 341 to 555 s of one core a point at tt with the machine loaded to 8 or 9 of
+its 8 cores. From the jump to four taps above the trip, with the steered column in the same run
+and the placement by the coarse references, a point takes 117 to 157 s at the four corners with
+the machine loaded to 3 to 5, 1674 s for the row's 12 points (117 to 127 s at tt under the
+heavier load). That misses the 600 s aimed at. With rusage at tt, 16 mV, 48 s go to the sample
+phase to 395 ns (2099 time points) and 85 s to the rest (3029 points, 26 % rejected), 73 % of it
+in device load; the steps follow the clock, strobe, latch and tap edges, not the 0.5 ns ceiling
+(a 0.2 ns ceiling gave the same figures in 12 % more time). What is left to cut is the sample
+phase of each point, which the three levels could share only as three columns in one run.
+fine_resolution cost 406 to 466 s a corner, 1752 s for the row, against the 1000 s aimed at.
+
+**The fine-phase rows in fewer runs.** The three levels of fine_kick now share one run a corner
+as three columns (above), whose stretches of the staircase follow one another, the last ending
+the run at its trip; with chgtol = 3e-14 and rshunt = 1e14 the row takes 563 s for its four runs
+(128 to 160 s each), against 1674 s. At tt the one run makes 5251 accepted and 1367 rejected time
+points in 129 s of analysis (rusage). fine_resolution takes three staircases in place of four, an
+8-cycle settled ramp in place of 12 and the same two options, and a cycle on tap 63 before the
+settled ramp: 1122 s for its four runs (257 to 313 s each), against 1752 s, or about 990 s by its
+time points, which are within 3 % of the same deck without the cycle on 63 (962 s). The figures of
+both rows and the checks of each change are in the notes on the column above.
 
 ## Recorded conversions outside CI
 
