@@ -9,7 +9,7 @@ PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/ramp_buf.mag
 
-.PHONY: all rtl sim convert trim layout extract layout-png test pytest signoff check-corner clean
+.PHONY: all rtl sim convert trim trim-codes layout extract layout-png test pytest signoff check-corner clean
 
 all: rtl
 
@@ -33,6 +33,12 @@ convert: rtl check-corner
 
 trim: check-corner
 	$(PYTHON) benches/trim.py --corner $(CORNER)
+
+# the trim code of each process that the whole conversions use (benches/trim_codes.toml), from
+# the trim bench's search through signoff on the extracted buffer; rerun after a change to the
+# fine chain, which the trim bench reports at every corner
+trim-codes: layout
+	$(PYTHON) benches/trim_codes.py
 
 # the fine-ramp buffer, drawn from the kit's generators, and its capacitance-only extraction
 layout: $(LAYOUT)

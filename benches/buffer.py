@@ -6,7 +6,8 @@ and prints settle_ns, settle_005_ns, coarse_residual_lsb, phase_margin and
 phase_margin_19p as "name = number" lines. Each step record carries a marker
 that falls from 1 to 0 (and rises again) with the select edges, and times are
 counted from those edges. The deck prints in its log (run.log) which step
-records it made: 2 both, 1 the coarse step alone, 0 none (the loop alone).
+record it made: fine (the fine step down and back up), coarse (the coarse step)
+or none (the loop alone).
 """
 
 import os
@@ -129,31 +130,34 @@ def coarse_residual(data):
     return abs(held - final) / LSB
 
 
-def step_records(log):
-    """The deck's count of step records from its log: 0, 1 (coarse) or 2 (coarse and fine)."""
+RECORDS = ("none", "coarse", "fine")
+
+
+def step_record(log):
+    """The deck's step record from its log: none, coarse or fine."""
     path = Path(log)
     if not path.is_file():
         raise MeasurementError(f"{path}: missing")
-    found = re.findall(r"(?m)^steps = (\S+)\s*$", path.read_text(errors="replace"))
-    if len(found) != 1 or found[0] not in ("0", "1", "2"):
-        raise MeasurementError(f"{path}: no single 'steps = 0, 1 or 2' line")
-    return int(found[0])
+    found = re.findall(r"(?m)^step record: (\S+)\s*$", path.read_text(errors="replace"))
+    if len(found) != 1 or found[0] not in RECORDS:
+        raise MeasurementError(f"{path}: no single 'step record: none, coarse or fine' line")
+    return found[0]
 
 
 def main(folder="."):
     folder = Path(folder)
     try:
-        steps = step_records(folder / "run.log")
+        record = step_record(folder / "run.log")
         loop10 = load_columns(folder / "buffer_loop10.txt", 3)
         loop19 = load_columns(folder / "buffer_loop19.txt", 3)
         figures = {
             "phase_margin": phase_margin(loop10[:, 0], loop10[:, 1] + 1j * loop10[:, 2]),
             "phase_margin_19p": phase_margin(loop19[:, 0], loop19[:, 1] + 1j * loop19[:, 2]),
         }
-        if steps >= 1:
+        if record == "coarse":
             coarse = load_columns(folder / "buffer_coarse.txt", 3)
             figures["coarse_residual_lsb"] = coarse_residual(coarse)
-        if steps == 2:
+        if record == "fine":
             fine = load_columns(folder / "buffer_fine.txt", 3)
             figures["settle_ns"] = fine_settling(fine, 0.25 * LSB) * 1e9
             figures["settle_005_ns"] = fine_settling(fine, 0.05 * LSB) * 1e9

@@ -2,16 +2,19 @@ ramp buffers joined by the bank, driven from the dac cells, step and loop analys
 .include benches/sources.spice
 .include benches/bank.spice
 .param vcm=0.912 fine=1
-* which step records the run makes: 2 the coarse step and the fine steps, 1 the coarse step alone
-* (fine=0), 0 none. Only coarse_phase_margin asks for the ends of the input range (0.400 and
-* 1.424 V, outside the held range T(1) to T(31)), and it needs the loop alone
+* which step record the run makes: the fine step down and back up (fine=1), or the coarse step
+* (fine=0), each from the operating point at its level, or none. Only coarse_phase_margin asks
+* for the ends of the input range (0.400 and 1.424 V, outside the held range T(1) to T(31)), and
+* it needs the loop alone
 .csparam held_range={(vcm > 0.416) && (vcm < 1.408)}
 .csparam fine_steps={fine}
-* the coarse step lands on the tap nearest vcm, from the tap above it, or from t(30) onto t(31)
+* the coarse step lands on the tap nearest vcm, from the tap above it, or from t(30) onto t(31);
+* in the fine run the coarse tap stays on the nearest
 .param co={min(floor((vcm-vrl_v)/0.032+0.5),31)}
-.param cfrom={ternary_fcn(co<31, co+1, 30)}
-* select edges one clock-to-output delay after the logic's edges, bridge-like ramps
-.param t1=60.31n t3=220.31n t4=370.31n tedge=0.25n rsrc=100
+.param cfrom={ternary_fcn(fine > 0.5, co, ternary_fcn(co<31, co+1, 30))}
+* select edges one clock-to-output delay after the logic's edges, bridge-like ramps: the step at
+* t1, the fine step's return at t2, each followed by the 150 ns window that benches/buffer.py reads
+.param t1=20.31n t2={t1+150n} tedge=0.25n rsrc=100
 * tight tolerances resolve a 10 uv residual; the trapezoidal rule stalled at ss_m20 and vcm = 1.424, so gear
 .option reltol=1e-5 vntol=1e-8 abstol=1e-13 method=gear
 
@@ -86,17 +89,18 @@ rsc30 sc30_s sc30 {rsrc}
 vsc31 sc31_s 0 pwl(0 {vdd*(31==cfrom)} {t1} {vdd*(31==cfrom)} {t1+tedge} {vdd*(31==co)})
 rsc31 sc31_s sc31 {rsrc}
 
-* fine taps: 16 -> 15 at t3, back at t4, trim at its centre code
-vsf16 sf16_s 0 pwl(0 {vdd} {t3} {vdd} {t3+tedge} 0 {t4} 0 {t4+tedge} {vdd})
+* fine taps: 16 -> 15 at t1 and back at t2 in the fine run, on 16 in the coarse run; trim at its
+* centre code
+vsf16 sf16_s 0 pwl(0 {vdd} {t1} {vdd} {t1+tedge} {vdd*(1-fine)} {t2} {vdd*(1-fine)} {t2+tedge} {vdd})
 rsf16 sf16_s sf16 {rsrc}
-vsf15 sf15_s 0 pwl(0 0 {t3} 0 {t3+tedge} {vdd} {t4} {vdd} {t4+tedge} 0)
+vsf15 sf15_s 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd*fine} {t2} {vdd*fine} {t2+tedge} 0)
 rsf15 sf15_s sf15 {rsrc}
 vtrim3 tr3 0 {vdd}
 
 * edge markers for the measurement, not connected to the circuit
-vmark_c mark_c 0 pwl(0 1 {t1} 1 {t1+tedge} 0)
+vmark_c mark_c 0 pwl(0 1 {t1} 1 {t1+tedge} {fine})
 rmark_c mark_c 0 1k
-vmark_f mark_f 0 pwl(0 1 {t3} 1 {t3+tedge} 0 {t4} 0 {t4+tedge} 1)
+vmark_f mark_f 0 pwl(0 1 {t1} 1 {t1+tedge} {1-fine} {t2} {1-fine} {t2+tedge} 1)
 rmark_f mark_f 0 1k
 
 * both dacs into their buffers, the bank, one column's hold switch closed and its comparator input
@@ -132,26 +136,29 @@ save v(mark_c) v(mark_f) v(vr) v(rampf) v(outl) v(fbl) vddc#branch
 * the loop buffer only serves the ac runs. In the transient its 1 f probe would hold fb at the
 * operating point with the loop open, an amplifier of some 80 db balanced on a knife edge whose
 * first move stops the run; there it is closed as a follower instead
-let steps = held_range*(1 + fine_steps)
-echo "steps = $&steps"
-if steps > 0.5
+if held_range > 0.5
   alter lbreak = 1e-9
   alter cbreak = 1e-15
   * a 100 ps ceiling: against 50 ps the residual at the hold moves by 0.001 lsb and the
   * settling time by 0.02 ns, in half the time
-  if steps > 1.5
-    tran 20p 530n 0 100p
+  if fine_steps > 0.5
+    echo "step record: fine"
+    tran 20p 321n 0 100p
   else
-    tran 20p 215n 0 100p
+    echo "step record: coarse"
+    tran 20p 175n 0 100p
   end
-  meas tran idd_avg avg vddc#branch from=10n to=55n
+  meas tran idd_avg avg vddc#branch from=5n to=20n
   let idd_ua = idd_avg*1e6
   echo "idd_ua = $&idd_ua"
-  let held = v(vr)-v(rampf)
-  wrdata buffer_coarse.txt v(mark_c) held
-  if steps > 1.5
+  if fine_steps > 0.5
     wrdata buffer_fine.txt v(mark_f) v(rampf)
+  else
+    let held = v(vr)-v(rampf)
+    wrdata buffer_coarse.txt v(mark_c) held
   end
+else
+  echo "step record: none"
 end
 alter lbreak = 1e6
 alter cbreak = 1

@@ -1,6 +1,10 @@
 * column: coarse-hold on-resistance, held-level droop, alpha and c_vr, kick and leakage on vs
 .include benches/sources.spice
-.param vin=0.45
+.param vin=0.45 droop=1
+* droop=1 runs all 2.55 us: on-resistance, the droop over the 1.5 us fine phase, alpha, c_vr and
+* the held-vs leakage beside the kick; droop=0 stops at 1.3 us, once the kick's ramp has tripped
+* (the comparator_kick runs, which read the kick alone)
+.csparam whole_run={droop}
 .param vrst=1.25 gain=0.99 vsig={vrst-(vcl_v-vin)/gain}
 vdd vdd 0 {vdd}
 
@@ -67,7 +71,11 @@ cout2 out2 0 5f
 .control
 set num_threads=1
 save v(vs2h) v(vr) v(rampf) v(cj_ref) v(vs) v(out) i(vvr_dc) v(hold) v(xh.hb) v(xh.h) i(vdd)
-tran 0.5n 2550n
+if whole_run > 0.5
+  tran 0.5n 2550n
+else
+  tran 0.5n 1300n
+end
 * hold drive delay: hold edge to the later switch gate, each at mid-swing
 meas tran v_top max v(hold)
 let v_half = v_top/2
@@ -76,18 +84,6 @@ meas tran t_hold when v(hold)=$s_half rise=1
 meas tran t_hb when v(xh.hb)=$s_half fall=1
 meas tran t_h when v(xh.h)=$s_half rise=1
 meas tran i_on find i(vvr_dc) at=50n
-* the comparator on vr and vs kicks them every clock, so each pair of reads falls at the same
-* phase of clk, 1 ns before a strobe, a whole number of periods apart
-meas tran vr_a find v(vr) at=163n
-meas tran vr_b find v(vr) at=1663n
-meas tran vr_c find v(vr) at=1690n
-meas tran vr_d find v(vr) at=1790n
-meas tran rf_c find v(rampf) at=1690n
-meas tran rf_d find v(rampf) at=1790n
-meas tran cj_a find v(cj_ref) at=10n
-meas tran cj_b find v(cj_ref) at=110n
-meas tran vsl_a find v(vs2h) at=270n
-meas tran vsl_b find v(vs2h) at=2510n
 meas tran vs_open find v(vs) at=383n
 meas tran vs_shut find v(vs) at=403n
 meas tran t_trip when v(out)=0.9 rise=1 from=520n
@@ -96,26 +92,40 @@ let t_end = 20n*floor(t_trip/20n) + 2.5n
 meas tran vs_end find v(vs) at=t_end
 let ron = 10m/abs(i_on)
 let t_off = 1e9*(max(t_hb, t_h) - t_hold)
-let droop = 1000*abs(vr_b - vr_a)
-let alpha = (vr_d - vr_c)/(rf_d - rf_c)
-let cj = 1u*100n/(cj_b - cj_a)
-let cvr = 1e15*cj*(1 - alpha)/alpha
-let vs_leak = 1000*abs(vsl_b - vsl_a)
 let kick = 1000*abs(vs_end - vs_open)
 let kick_sw = 1000*(vs_shut - vs_open)
 let kick_cmp = 1000*(vs_end - vs_shut)
 if t_trip > 520n
   echo "hold_ron_ohm = $&ron"
-  echo "droop_lsb = $&droop"
   echo "kick_lsb = $&kick"
   echo "kick_switch_lsb = $&kick_sw"
   echo "kick_comparator_lsb = $&kick_cmp"
-  echo "vs_leak_lsb = $&vs_leak"
   echo "hold_off_ns = $&t_off"
-  echo "c_vr_ff = $&cvr"
-  echo "alpha = $&alpha"
 else
   echo "column: no trip in the ramp window"
+end
+if whole_run > 0.5
+  * the comparator on vr and vs kicks them every clock, so each pair of reads falls at the same
+  * phase of clk, 1 ns before a strobe, a whole number of periods apart
+  meas tran vr_a find v(vr) at=163n
+  meas tran vr_b find v(vr) at=1663n
+  meas tran vr_c find v(vr) at=1690n
+  meas tran vr_d find v(vr) at=1790n
+  meas tran rf_c find v(rampf) at=1690n
+  meas tran rf_d find v(rampf) at=1790n
+  meas tran cj_a find v(cj_ref) at=10n
+  meas tran cj_b find v(cj_ref) at=110n
+  meas tran vsl_a find v(vs2h) at=270n
+  meas tran vsl_b find v(vs2h) at=2510n
+  let droop = 1000*abs(vr_b - vr_a)
+  let alpha = (vr_d - vr_c)/(rf_d - rf_c)
+  let cj = 1u*100n/(cj_b - cj_a)
+  let cvr = 1e15*cj*(1 - alpha)/alpha
+  let vs_leak = 1000*abs(vsl_b - vsl_a)
+  echo "droop_lsb = $&droop"
+  echo "vs_leak_lsb = $&vs_leak"
+  echo "c_vr_ff = $&cvr"
+  echo "alpha = $&alpha"
 end
 .endc
 .end

@@ -173,9 +173,10 @@ def deck(setup, vpd, trim, stop_ns, cosim, source="conversion.sp", extra=()):
 
 
 def default_trim(setup):
-    """Trim code chosen at 27 C for the corner's process, as the fine-span row has it."""
-    progress(f"trim search at 27 C for the {setup.process} process")
-    code, _, _ = trim.search(setup, trim.at_temperature(setup.header, 27.0))
+    """Trim code chosen at 27 C for the corner's process: the trim-code table's, which the trim
+    bench's own search confirms at every corner."""
+    code = trim.committed_code(setup.process)
+    progress(f"trim code {code} of the {setup.process} process, from {trim.CODES_FILE.name}")
     return code
 
 

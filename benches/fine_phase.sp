@@ -3,9 +3,12 @@
 * each column's expected trip in turn
 * written by benches/make_fine_phase.py; change that script, not this deck
 .include benches/sources.spice
-* 10 fs at every node and a looser charge tolerance take a fifth to a quarter off the run and
-* move the figures by less than 0.003 lsb at tt and ss_m20
-.options chgtol=3e-14 rshunt=1e14
+* 10 fs at every node and a charge tolerance of 0.1 pc, as in the whole-circuit deck: a quarter
+* to a third off the run against 30 fc, which was itself a fifth to a quarter faster than the
+* default 10 fc. Each figure is a difference against the steered column on the same ramps;
+* 0.1 pc moves them by at most 0.002 lsb from 30 fc at tt and ss_m20, and 30 fc moved them by
+* less than 0.003 lsb from 10 fc
+.options chgtol=1e-13 rshunt=1e14
 .param co=16 trim=8 tedge=0.25n rsrc=100 tclkq=0.31n te=410n
 .param vrst=1.25 gain=0.99
 .param vheld31={0.4+0.032*co+31m} vsig31={vrst-(vcl_v-vheld31)/gain}

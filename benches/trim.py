@@ -8,6 +8,7 @@ import argparse
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -32,8 +33,25 @@ SEARCH_DWELL_NS = 80.0
 AUTOZERO_NS = 150.0
 
 
+# the code that the search at 27 C chooses for each process, written by make trim-codes; the
+# whole conversions take their code from it, and this bench fails where its own search disagrees
+CODES_FILE = spice_run.ROOT / "benches" / "trim_codes.toml"
+
+
 class TrimError(RuntimeError):
     pass
+
+
+def committed_code(process, path=CODES_FILE):
+    """The code of the trim-code table for one process."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TrimError(f"trim-code table {path}: {error}") from error
+    code = table.get(process)
+    if isinstance(code, bool) or not isinstance(code, int) or code not in CODES:
+        raise TrimError(f"trim-code table {path} holds no code 0..15 for the {process} process")
+    return code
 
 
 def span_lsb(v_top, v_bottom, lsb=LSB):
@@ -270,6 +288,18 @@ def main(argv=None):
     print(f"trim_code = {code}")
     print(f"residual_lsb = {deviation(spans27[code]):.4f}")
     print(f"span_lsb = {worst_span(spans.values()):.4f}")
+    # the table is read after the figures are out, so that make trim-codes finds the code in the
+    # log of a run whose table is missing or stale
+    try:
+        committed = committed_code(setup.process)
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    if code != committed:
+        print(f"trim: the search at 27 C chooses code {code} for the {setup.process} process, but "
+              f"{CODES_FILE.name} holds {committed}, the code of the whole conversions; "
+              "run make trim-codes", file=sys.stderr)
+        return 1
     return 0
 
 

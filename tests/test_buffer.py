@@ -168,8 +168,8 @@ def test_load_columns_wrong_width():
         buffer.load_columns(CASES / "buffer_two_columns.txt", 3)
 
 
-def write_run(folder, skip=None, steps=2):
-    (folder / "run.log").write_text(f"ramp buffers joined by the bank\nsteps = {steps}\n")
+def write_run(folder, skip=None, record="fine"):
+    (folder / "run.log").write_text(f"ramp buffers joined by the bank\nstep record: {record}\n")
     freq = np.logspace(4, 9, 251)
     files = {
         "buffer_fine.txt": fine_record(2 * NS, 3 * NS),
@@ -185,20 +185,22 @@ def write_run(folder, skip=None, steps=2):
         np.savetxt(folder / name, data)
 
 
-def test_main_prints_every_figure(tmp_path, capsys):
+def test_main_fine_run_prints_settling_and_margins(tmp_path, capsys):
     write_run(tmp_path)
     assert buffer.main(tmp_path) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert "coarse_residual_lsb" not in figures
     assert float(figures["settle_ns"]) == pytest.approx(3 * math.log(4), abs=0.05)
     assert float(figures["settle_005_ns"]) == pytest.approx(3 * math.log(20), abs=0.05)
-    assert float(figures["coarse_residual_lsb"]) == pytest.approx(32 * math.exp(-20 / 4), rel=2e-3)
     assert float(figures["phase_margin"]) == pytest.approx(two_pole_margin(1000.0, 1e5, 2e8), abs=0.3)
     assert float(figures["phase_margin_19p"]) == pytest.approx(two_pole_margin(1000.0, 1e5, 5e7), abs=0.3)
 
 
-@pytest.mark.parametrize("name", ["buffer_fine.txt", "buffer_coarse.txt", "buffer_loop10.txt", "buffer_loop19.txt"])
-def test_main_fails_quietly_on_a_missing_file(tmp_path, capsys, name):
-    write_run(tmp_path, skip=name)
+@pytest.mark.parametrize("record, name", [("fine", "buffer_fine.txt"), ("fine", "buffer_loop10.txt"),
+                                          ("fine", "buffer_loop19.txt"), ("coarse", "buffer_coarse.txt"),
+                                          ("none", "buffer_loop10.txt")])
+def test_main_fails_quietly_on_a_missing_file(tmp_path, capsys, record, name):
+    write_run(tmp_path, skip=name, record=record)
     assert buffer.main(tmp_path) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
@@ -213,7 +215,7 @@ def test_main_fails_on_a_garbled_file(tmp_path, capsys):
 
 
 def test_main_loop_alone_prints_the_margins(tmp_path, capsys):
-    write_run(tmp_path, skip="buffer_fine.txt", steps=0)
+    write_run(tmp_path, skip="buffer_fine.txt", record="none")
     (tmp_path / "buffer_coarse.txt").unlink()
     assert buffer.main(tmp_path) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -222,18 +224,11 @@ def test_main_loop_alone_prints_the_margins(tmp_path, capsys):
 
 
 def test_main_coarse_step_alone(tmp_path, capsys):
-    write_run(tmp_path, skip="buffer_fine.txt", steps=1)
+    write_run(tmp_path, skip="buffer_fine.txt", record="coarse")
     assert buffer.main(tmp_path) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert "settle_ns" not in figures
     assert float(figures["coarse_residual_lsb"]) == pytest.approx(32 * math.exp(-20 / 4), rel=2e-3)
-
-
-@pytest.mark.parametrize("steps, name", [(1, "buffer_coarse.txt"), (2, "buffer_fine.txt")])
-def test_main_fails_when_a_promised_record_is_missing(tmp_path, capsys, steps, name):
-    write_run(tmp_path, skip=name, steps=steps)
-    assert buffer.main(tmp_path) == 1
-    assert name in capsys.readouterr().err
 
 
 def test_main_fails_without_the_log(tmp_path, capsys):
@@ -243,6 +238,12 @@ def test_main_fails_without_the_log(tmp_path, capsys):
     assert "run.log" in capsys.readouterr().err
 
 
-def test_step_records_garbled_log():
+def test_step_record_garbled_log():
     with pytest.raises(buffer.MeasurementError):
-        buffer.step_records(CASES / "buffer_steps_garbled.log")
+        buffer.step_record(CASES / "buffer_record_garbled.log")
+
+
+def test_step_record_unknown_kind(tmp_path):
+    (tmp_path / "run.log").write_text("step record: both\n")
+    with pytest.raises(buffer.MeasurementError):
+        buffer.step_record(tmp_path / "run.log")

@@ -1,0 +1,2 @@
+tt = 10
+ss =

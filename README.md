@@ -93,6 +93,7 @@ Other targets:
 |---|---|
 | `make convert VIN=0.731 CORNER=ss_m20` | converts one held input at one corner and prints Dc, Df and D |
 | `make trim CORNER=tt` | searches the fine-ramp gain trim code for the corner's process and measures the span |
+| `make trim-codes` | writes benches/trim_codes.toml, the trim code of each process that the whole conversions use, from the trim bench's search through signoff (the trim bench fails at any corner whose search disagrees with it) |
 | `make rtl` | compiles the control logic for co-simulation |
 | `make layout` | draws the fine-ramp buffer into build/layout/ from layout/ramp_buf.tcl (Magic, the kit's device generators) |
 | `make extract` | runs `signoff extract signoff/ramp_buf.toml`, the capacitance-only extraction of the drawn buffer |
