@@ -20,22 +20,25 @@ output, 1 LSB = 1.0 mV.
 
 ## Results
 
-The figures below are from the CI run of commit 9d6e022 on a clean clone (`bash .ci/run`, which runs
-`signoff run` on signoff/illstair.toml and signoff/ramp_buf.toml, 3888 s on 8 cores, exit 0); the
-CI run of commit 000ab56, the same circuit and benches, gave the same figures.
+The figures below are from the CI run of commit 17909f8 on a clean clone (`bash .ci/run`, which
+runs `signoff run` on signoff/illstair.toml and signoff/ramp_buf.toml, 1691 s on 8 cores, exit 0).
 signoff/illstair.toml ended SIGNOFF OPEN (every failing row is in signoff/pending, and the planted
-hold fault was caught by boundary) and signoff/ramp_buf.toml SIGNOFF PASS. The fine-ramp buffer is
-drawn (layout/ramp_buf.tcl), and every figure of a bench that uses either ramp buffer, both being
-this one cell, comes from its capacitance-only extraction; the other blocks are schematics with
-junction areas and estimated wire loads. No figure comes from the model, which is not built yet.
-Rows in signoff/pending are marked open. Every whole-circuit conversion opens the bank's nine
-hold cells with the column's own hold, as when the whole bank trips on one step; benches/held_level.sp
-judges that case (held_level) and a column opening alone while the bank tracks (hold_pedestal).
+hold fault was caught by held_level_low) and signoff/ramp_buf.toml SIGNOFF PASS. The fine-ramp
+buffer is drawn (layout/ramp_buf.tcl), and every figure of a bench that uses either ramp buffer,
+both being this one cell, comes from its capacitance-only extraction; the other blocks are
+schematics with junction areas and estimated wire loads. No figure comes from the model, which is
+not built yet. Rows in signoff/pending are marked open.
+
+Every whole-circuit conversion (boundary, midscale, dark and power) opens the bank's nine hold
+cells, which have a line of their own, on the column's own step, as when the whole bank trips
+together; benches/held_level.sp judges that case (held_level_low, held_level) and a column
+opening alone while the rest of the bank tracks (hold_pedestal), on ramps driven from the DAC
+cells.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| boundary, code error of four whole-circuit conversions | ≤ 1 LSB | 0.52 LSB (0.47, 0.52, 0.52, 0.50) | tt, 0.657 V | extracted buffer, schematic rest | met |
-| midscale, code error at 0.9125 V | ≤ 2 LSB | 1.02 LSB (tt 0.04, ss_m20 1.02, ss_85 0.99, ff_85 0.03) | ss_m20 | extracted buffer, schematic rest | met |
+| boundary, code error of four whole-circuit conversions | ≤ 1 LSB | 0.504 LSB (0.504, 0.504, 0.500, 0.500) | tt, 0.655 V | extracted buffer, schematic rest | met |
+| midscale, code error at 0.9125 V | ≤ 2 LSB | 1.027 LSB (tt 0.002, ss_m20 1.027, ss_85 0.994, ff_85 0.004) | ss_m20 | extracted buffer, schematic rest | met |
 | fine_settling, 1 LSB into 10 pF to 0.25 LSB | ≤ 16 ns | 12.6 ns | ss_m20 | extracted buffer, schematic rest | met |
 | fine_phase_margin, 10 pF | ≥ 55° | 70.2° | ff_85 | extracted buffer, schematic rest | met |
 | coarse_phase_margin at 0.400 and 1.424 V | ≥ 55° | 68.6° | ff_85, 1.424 V | extracted buffer, schematic rest | met |
@@ -44,28 +47,32 @@ judges that case (held_level) and a column opening alone while the bank tracks (
 | fine_span after trim, worst of Dc = 0, 16, 31 | 63.25 to 64.75 LSB | 63.28 LSB (63.28 to 64.32) | ff_85 | extracted buffer, schematic rest | met |
 | power, whole conversion | ≤ 4 mW | analog part 3.33 mW; logic not built | tt | extracted buffer, schematic rest | open |
 | model_match, model_dnl, logic_bench, logic_reset, flow rows |  | not built |  |  | open |
-| dac_timing (project), hold-off to first tap move | ≥ 0.5 ns | 0.78 ns | ff_85 | extracted buffer, schematic rest | met |
 | dark_code (project), dark pixel conversion | 968 to 1016 | 980 (tt 992, ss_m20 992, ss_85 991) | ff_85 | extracted buffer, schematic rest | met |
-| az_residual (project), VS − VR at the first auto-zero release | ±0.1 LSB | 0.097 LSB | ss_85 | extracted buffer, schematic rest | met |
+| fine_resolution (project), least overdrive decided at the strobe on the real fine chain, T(16) | ±0.1 LSB | +0.281 LSB (tt +0.075, ss_85 +0.187, ff_85 +0.028) | ss_m20 | extracted buffer, schematic rest | missed, open |
+| fine_kick (project), fine-phase replay, 31, 16 and 1 mV above T(16) | ±0.25 LSB | −0.191 LSB (ff_85 +0.106) | ss_m20, 31 mV | extracted buffer, schematic rest | met |
 | coarse_settling (project), VR − RAMPF behind the hold | ≤ 0.1 LSB | 0.73 LSB | ss_85, 0.912 V | extracted buffer, schematic rest | missed, open |
+| comparator_resolution (project), 1 LSB staircase from a source, decided at the strobe | ≤ 0.1 LSB | 0.062 LSB | ss_m20, 0.9125 V | schematic | met |
+| comparator_kick (project), VS shift, three levels | ±0.75 LSB | 1.32 LSB | ss_m20, 0.9125 V | schematic | missed, open |
+| dac_timing (project), hold-off to first tap move | ≥ 0.5 ns | 0.78 ns | ff_85 | extracted buffer, schematic rest | met |
+| held_level_low (project), held VR at T(1) and T(7), the bank opening alongside | ±0.4 LSB | +0.31 LSB | ff_85, T(1) | extracted buffer, schematic rest | met |
+| held_level (project), held VR at T(16) to T(30), the bank opening alongside | ±0.4 LSB | −0.71 LSB | ss_85, T(16) | extracted buffer, schematic rest | missed, open |
+| hold_pedestal (project), held VR of a lone column, T(1) to T(30) | ±0.4 LSB | +1.16 LSB (tt +0.62 at T(1); ss_85 −0.89 at T(16)) | ff_85, T(1) | extracted buffer, schematic rest | missed, open |
+| buffer_margin_joined (project), 19 pF | ≥ 45° | 61.1° | ff_85 | extracted buffer, schematic rest | met |
 | buffer_offset (project), OUT − IN over T(1) to VRH | ±0.1 LSB | +0.116 LSB (−0.112 at ss_85) | ff_85 | extracted buffer | missed, open |
 | buffer_handover_drift (project), 20 samples at tt | ≤ 0.1 LSB | 0.019 LSB | tt | extracted buffer | met |
-| held_level (project), held VR with the bank opening alongside | ±0.4 LSB | −0.70 LSB | ss_85, T(16) | extracted buffer, schematic rest | missed, open |
-| buffer_margin_joined (project), 19 pF | ≥ 45° | 61.1° | ff_85 | extracted buffer, schematic rest | met |
-| comparator_resolution (project), decided at the strobe | ≤ 0.1 LSB | 0.062 LSB | ss_m20, 0.9125 V | schematic | met |
+| az_residual (project), VS − VR at the first auto-zero release, in the dark conversion | ±0.1 LSB | 0.095 LSB | ss_85 | extracted buffer, schematic rest | met |
 | hold_on_resistance (project), 0.912 V | ≤ 2 kΩ | 1.17 kΩ | ss_m20 | schematic | met |
-| hold_droop (project), 1.5 µs | ≤ 0.1 LSB | 0.011 LSB | ff_85 | schematic | met |
-| hold_pedestal (project), a lone column at T(1), stiff ramp | ±0.4 LSB | +1.19 LSB (+0.89 at ff_85) | ss_m20 | schematic | missed, open |
-| comparator_kick (project), VS shift, three levels | ±0.75 LSB | 1.32 LSB | ss_m20, 0.9125 V | schematic | missed, open |
-| fine_kick (project), fine-phase replay | ±0.25 LSB | −0.045 LSB | tt, 31 mV | extracted buffer, schematic rest | met |
+| hold_droop (project), 1.5 µs | ≤ 0.1 LSB | 0.012 LSB | ff_85 | schematic | met |
 | ramp_buf.toml: DRC, LVS, extraction, fine_step_settling | 0 errors, match, ≤ 16 ns | 0 and 0 errors, match, 1.0 pF wiring; settling in signoff/ramp_buf.toml | every corner | extracted | met (SIGNOFF PASS) |
 
 The planted fault pair_finger_swapped (one input-pair finger of the drawn buffer on the wrong
 net) is caught by the buffer's LVS in that run, and hold_dummy_full_size (a coarse-hold NMOS dummy
-drawn the size of its switch, a held step of +9.7 LSB at T(7) in held_level run by hand on the circuit of commit 3b9f348) by
-boundary, whose four conversions it reruns (733 s). The trim codes chosen at 27 C were 10 (tt),
-9 (ss) and 11 (ff). One whole-circuit conversion with the clocked comparator, its trim search and
-placement runs on one column takes 12 to 13 minutes of one core.
+drawn the size of its switch) by held_level_low, whose eight runs it reruns (65 s of wall time):
+with it the held level reads +7.47 to +14.61 LSB at T(1) and T(7). The trim codes, chosen at
+27 C by the trim bench's search at every corner and read by every whole conversion from
+benches/trim_codes.toml, are 10 (tt), 9 (ss) and 11 (ff). A whole-conversion bench (its placement
+runs on one column and the conversion) took 256 to 341 s of one core with all cores loaded, and
+the rows and faults of both configurations 12705 s (doc/design_notes.md, CPU time by bench).
 
 Not run yet: the crossings of the specification's ranges outside the four corners for the whole
 circuit. dac_timing was run at four crossings (fast and hot at 1.7 V, slow and cold at 1.9 V, and

@@ -763,7 +763,8 @@ trim search (about 45 s) and two or three sample-phase runs that place the held 
 646 s a conversion and 125 to 160 s a placement run at tt. Two changes to the whole-circuit deck
 took a third off each: KLU (134 s against 214 s for the sample phase at tt, figures equal to seven
 digits) and a 0.5 ns ceiling on the time step (47 s against 70 s for the same run, figures equal
-to seven digits; both runs by hand of the deck that benches/sample_phase.py writes). Aimed at held_level, 20 short runs in place of the four boundary conversions, the planted hold
+to seven digits; both runs by hand of the deck that benches/sample_phase.py wrote, a bench since
+folded into the dark conversion, which reads the auto-zero residual itself). Aimed at held_level, 20 short runs in place of the four boundary conversions, the planted hold
 fault could catch nothing in the CI run of commit 3b9f348, because held_level is open at ss_85;
 it is aimed at boundary again.
 
@@ -859,24 +860,17 @@ reads its own held level and converts once more from a corrected pixel level whe
 than 0.25 LSB off. The buffer-offset bench's DC sweeps (about 180 s a run, 24 runs) now take
 4 mV steps over the held range and the two fine taps alone, about 43 s a run with equal figures.
 
-CI runs thirteen whole-circuit conversion benches (four boundary, four midscale, four dark and
-power), the sample-phase bench at four corners and the fine-phase replay at three points beside
-the block benches, and signoff/ramp_buf.toml (DRC, LVS, extraction, its step row and its LVS
-fault) in about a minute. The clean-clone CI run of commit 3b9f348 took 3689 s on 8 cores, and
-that of commit 000ab56 3800 s: 3004 s for the specification rows (21358 s of one core: the eight
-conversion benches 6214 s, about 777 s each with all cores loaded, the buffer bench 4581 s in 28
-runs, the dark conversions 2871 s, the fine-phase replay 1303 s, the buffer-offset bench 1235 s),
-733 s for the hold fault's boundary rerun, which the earlier run did not make, and about a minute
-for signoff/ramp_buf.toml. The rows start in the order of the configuration, so the fine-phase
-replay, the last project row, started at 2480 s and set the end; at twice this wall time CI would
-come near its 120-minute limit. With the project rows put longest-first (commit 586876d) CI took
-4906 s (3945 s for the rows, 897 s for the fault), and 3888 s (2937 s and 895 s) in the run of
-commit 9d6e022, which changed only conversion.py's structure: the order gained about 70 s on the
-rows, and the spread between runs on this machine is larger than that. Still to cut: the buffer
-bench's transient, which every one of its 28 runs makes although eight of them serve
-only a phase margin, and the whole conversion itself. Earlier
-runs: 1556 s (commit f5e1213, before its fault patch was current) and 2189 s (commit 5293f3e, with
-the fault's four conversions, 582 s), both with the five-stage comparator.
+**CI runs up to commit 9d6e022.** The clean-clone CI run of commit 3b9f348 took 3689 s on 8 cores,
+and that of commit 000ab56 3800 s: 3004 s for the specification rows (21358 s of one core: the
+eight conversion benches 6214 s, about 777 s each with all cores loaded, the buffer bench 4581 s in
+28 runs, the dark conversions 2871 s, the fine-phase replay 1303 s, the buffer-offset bench
+1235 s), 733 s for the hold fault's boundary rerun, which the earlier run did not make, and about a
+minute for signoff/ramp_buf.toml. The rows start in the order of the configuration, so the
+fine-phase replay, the last project row, started at 2480 s and set the end. With the project rows
+put longest-first (commit 586876d) CI took 4906 s (3945 s for the rows, 897 s for the fault), and
+3888 s (2937 s and 895 s) in the run of commit 9d6e022, which changed only conversion.py's
+structure. Earlier runs: 1556 s (commit f5e1213, before its fault patch was current) and 2189 s
+(commit 5293f3e, with the fault's four conversions, 582 s), both with the five-stage comparator.
 
 **Fine-phase replay at a fraction of its cost.** The replay of the whole staircase, twice, after a
 placement run took 341 to 555 s of one core a point at tt with the machine loaded to 8 or 9 of
@@ -899,6 +893,97 @@ points in 129 s of analysis (rusage). fine_resolution takes three staircases in 
 settled ramp: 1122 s for its four runs (257 to 313 s each), against 1752 s, or about 990 s by its
 time points, which are within 3 % of the same deck without the cycle on 63 (962 s). The figures of
 both rows and the checks of each change are in the notes on the column above.
+
+**A second cut.** The clean-clone CI run of
+commit 0416268, which carries the whole-circuit deck's settings above, stopped when the machine
+restarted during its fault run; its rows had taken 1908 s of wall time and, by the times of their
+run folders, about 14900 s of one core: the eight conversion benches 3947 s (420 to 530 s each),
+the buffer bench 1764 s, the dark conversions 1540 s, the fine staircase 1328 s, the held-level
+bench 1269 s, the column bench 1009 s, the comparator bench 871 s and the fine-phase replay 791 s.
+That is over the 13000 s aimed at for the rows and faults, so five more changes, each run at tt
+by `signoff sim` or by hand on the CI decks before it was taken:
+
+- The trim code. Each whole-conversion bench searched the trim code of its process at 27 C (a
+  string deck and a 1.26 us gain deck, 60 to 70 s with the machine loaded): thirteen searches in
+  CI for three answers. benches/trim_codes.toml now holds the code of each process (10 for tt,
+  9 for ss, 11 for ff), written by `make trim-codes` (benches/trim_codes.py) from the trim bench's
+  own search through signoff on the extracted buffer; the conversions read it, and the trim bench,
+  which still searches at every corner, prints its figures and then fails where its code differs
+  from the table's. A dark conversion at tt with the table (by hand, schematic buffer) read 992.
+- The buffer bench. The run at the operating level also made the 32 LSB coarse step, on which
+  only the fine = 0 runs are judged; it now makes the fine step down and back alone from the
+  operating point at its level (321 ns against 530 ns), and the coarse runs step at 20 ns in place
+  of 60 ns (175 ns against 215 ns). At tt the four coarse residuals came out equal to six digits
+  and the fine settling 8.9576 against 8.9553 ns; 80 s against 140 s and about 53 s against 65 s a
+  run.
+- The column bench. Its twelve comparator_kick runs read the kick alone, which has tripped by
+  0.81 to 0.99 us at tt, yet ran the 2.55 us that the droop and the held-VS leakage need. With
+  droop = 0 (a parameter of the row's runs) the run stops at 1.3 us and prints the kick, the
+  on-resistance and the hold's turn-off delay; the kick figures at tt are equal to four digits,
+  35 s against 61 s a run.
+- The comparator bench. Auto-zero, the inputs' approach and the staircases now come 100 ns
+  (five clock periods) earlier, and the slow ramp that finds the trip level starts 49 clock steps
+  below vin + 2 mV at 500 ns and stops 1.03 mV below vin, seven times the largest trip offset of
+  the four corners, in place of running from vin + 2 mV at 600 ns to vin - 2 mV at 4.5 us. The ramp
+  falls 20.5 uV a clock period, and the trip level is read on the strobes, so it is known to one
+  such step (0.02 LSB, and the resolution with it, which is measured from it). A first cut that
+  centred a 1 mV ramp on vin put the strobes 15.4 uV further along that grid and moved the trip
+  level by 5 uV and the resolution by up to 0.006 LSB at tt; the ramp as taken keeps the grid of
+  levels at every strobe, and at tt every printed digit stayed (44 s against about 72 s a run). In
+  CI two of the twelve points read one step lower, the comparator's threshold lying within a few
+  uV of a grid level: at ss_85 and 0.9125 V the trip level moved from +3.0 to -17.1 uV and the
+  resolution from 0.042 to 0.022 LSB, at ss_m20 and 0.45 V from -142.9 to -161.7 uV and 0.059 to
+  0.040 LSB; the worst point, 0.062 LSB at ss_m20, stayed to every digit.
+- The fine-phase replay at chgtol 0.1 pC, as the whole-circuit deck, in place of 30 fC. Its
+  figures are each a difference against the steered column on the same ramps. Run by hand on the
+  CI decks under the sign-off's ngspice settings, fine_error_lsb moved by at most 0.0003 LSB at tt
+  and 0.0019 LSB at ss_m20, and the runs took 136 s against 214 s and 181 s; in CI the largest
+  move was 0.004 LSB (ss_85, 31 mV, -0.122 to -0.126 LSB).
+
+Not taken: chgtol 0.1 pC in the column bench (by hand on the CI deck at ss_m20 and 0.45 V, without
+the sign-off's ngspice settings: the kick read 0.468 against 0.570 LSB and the droop doubled), in
+the comparator bench (resolution 0.052 against 0.032 LSB at tt) and in the fine staircase
+(resolution 0.050 against 0.075 LSB at tt): each reads a comparator threshold or the charge on a
+floating node, which the looser tolerance moves. KLU in the short benches gained nothing (the
+held-level run took 43 s against 36 s), and a 1 ns step ceiling in the whole-circuit deck made
+fewer time points but more iterations each (250 s against 224 s at tt) and moved vin_held by
+-35 uV. The held-level runs spend about a sixth of their iterations in the operating point's
+gmin stepping (651 of 4098 at ss_85 and T(16)), which a shunt on every node did not change.
+
+**CPU time by bench.** The clean-clone CI run of commit 17909f8 (beside the shared folder, an empty
+HOME, `bash .ci/run`) was green and took 1691 s on 8 cores: 1558 s for the specification rows,
+65 s for the hold fault and about 40 s for signoff/ramp_buf.toml. Each run's time below is the
+span from its command file to its log, with all eight cores loaded through most of the run, so
+it counts the slowdown of a loaded machine as CPU time; signoff's report gives each group's wall
+time alone.
+
+| Bench | Runs | CPU time | Longest run | Rows |
+|---|---|---|---|---|
+| conversion | 8 | 2476 s | 341 s | boundary, midscale |
+| held_level | 40 | 1585 s | 60 s | held_level_low, held_level, hold_pedestal |
+| buffer | 28 | 1522 s | 101 s | fine_settling, both phase margins, coarse_settling, buffer_margin_joined |
+| fine_staircase | 4 | 1316 s | 360 s | fine_resolution |
+| dark | 4 | 1247 s | 345 s | dark_code, az_residual |
+| column_offset | 60 | 696 s | 14 s | column_offset |
+| comparator | 12 | 607 s | 58 s | comparator_resolution |
+| column | 14 | 597 s | 68 s | comparator_kick, hold_on_resistance, hold_droop |
+| fine_phase | 4 | 537 s | 145 s | fine_kick |
+| trim | 4 | 439 s | 121 s | fine_span |
+| power | 1 | 327 s | 327 s | power (analog part) |
+| buffer_offset | 24 | 326 s | 75 s | buffer_offset, buffer_handover_drift |
+| dac_timing | 4 | 326 s | 86 s | dac_timing |
+| comparator_noise | 12 | 135 s | 13 s | comparator_noise |
+| extraction of ramp_buf | 3 | 3 s | 2 s | |
+| rows of signoff/illstair.toml | 222 | 12134 s | | |
+| hold_dummy_full_size (held_level_low's 8 runs, extraction) | 11 | 443 s | 59 s | |
+| signoff/ramp_buf.toml (step row, DRC, LVS fault, extraction) | 14 | 128 s | 29 s | |
+| total | 247 | 12705 s | | |
+
+A whole conversion took 256 to 323 s in this run and 420 to 530 s in that of commit 0416268 with
+the same deck, so part of the difference between the two runs is the load on the machine, not the
+benches. The held-level bench went the other way (1269 s to 1585 s, its deck unchanged). The
+model's comparison with the transistors, two whole conversions a corner, will add about 2400 s of
+one core at these times.
 
 ## Recorded conversions outside CI
 
