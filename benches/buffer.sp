@@ -144,19 +144,16 @@ if held_range > 0.5
   if fine_steps > 0.5
     echo "step record: fine"
     tran 20p 321n 0 100p
+    wrdata buffer_fine.txt v(mark_f) v(rampf)
   else
     echo "step record: coarse"
     tran 20p 175n 0 100p
+    let held = v(vr)-v(rampf)
+    wrdata buffer_coarse.txt v(mark_c) held
   end
   meas tran idd_avg avg vddc#branch from=5n to=20n
   let idd_ua = idd_avg*1e6
   echo "idd_ua = $&idd_ua"
-  if fine_steps > 0.5
-    wrdata buffer_fine.txt v(mark_f) v(rampf)
-  else
-    let held = v(vr)-v(rampf)
-    wrdata buffer_coarse.txt v(mark_c) held
-  end
 else
   echo "step record: none"
 end

@@ -58,9 +58,14 @@ def main():
     try:
         for process, corner in process_corners().items():
             print(f"trim search of the {process} process, at corner {corner}", flush=True)
+            log = RUNS / corner / "command.log"
+            # a log left by an earlier run must not stand in for this one's
+            log.unlink(missing_ok=True)
+            # the run fails where the table is missing or stale, the case this script mends, so
+            # its exit status is not the test: its log must hold the one code that it chose
             subprocess.run(["signoff", "sim", CONFIG, "trim", "--corner", corner],
                            cwd=spice_run.ROOT, stdout=subprocess.DEVNULL, check=False)
-            codes[process] = searched_code(RUNS / corner / "command.log")
+            codes[process] = searched_code(log)
     except (trim.TrimError, OSError) as error:
         print(f"trim_codes: {error}", file=sys.stderr)
         return 1
