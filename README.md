@@ -21,7 +21,8 @@ output, 1 LSB = 1.0 mV.
 ## Results
 
 The figures below are from the CI run of commit 17909f8 on a clean clone (`bash .ci/run`, which
-runs `signoff run` on signoff/illstair.toml and signoff/ramp_buf.toml, 1691 s on 8 cores, exit 0).
+runs `signoff run` on signoff/illstair.toml and signoff/ramp_buf.toml, 1691 s on 8 cores, exit 0);
+the CI run of commit 04f7e37 gave every figure equal, in 1592 s.
 signoff/illstair.toml ended SIGNOFF OPEN (every failing row is in signoff/pending, and the planted
 hold fault was caught by held_level_low) and signoff/ramp_buf.toml SIGNOFF PASS. The fine-ramp
 buffer is drawn (layout/ramp_buf.tcl), and every figure of a bench that uses either ramp buffer,

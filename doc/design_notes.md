@@ -979,6 +979,12 @@ time alone.
 | signoff/ramp_buf.toml (step row, DRC, LVS fault, extraction) | 14 | 128 s | 29 s | |
 | total | 247 | 12705 s | | |
 
+The clean-clone CI run of commit 04f7e37, which changes only how buffer.sp branches to its step
+record and how benches/trim_codes.py reads its log, was green in 1592 s on 8 cores with every
+figure of values.csv equal to this run's; by the same count its rows took 11464 s of one core, the
+hold fault 281 s and signoff/ramp_buf.toml 147 s, 11892 s in all, about 800 s less than the same
+benches above, which is the spread between runs of one tree on this machine.
+
 A whole conversion took 256 to 323 s in this run and 420 to 530 s in that of commit 0416268 with
 the same deck, so part of the difference between the two runs is the load on the machine, not the
 benches. The held-level bench went the other way (1269 s to 1585 s, its deck unchanged). The
