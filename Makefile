@@ -9,7 +9,7 @@ PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/ramp_buf.mag
 
-.PHONY: all rtl sim convert trim trim-codes layout extract layout-png test pytest signoff check-corner clean
+.PHONY: all rtl sim convert trim trim-codes layout extract layout-png logic flow test pytest signoff check-corner clean
 
 all: rtl
 
@@ -55,6 +55,14 @@ layout-png: doc/ramp_buf_layout.png
 
 doc/ramp_buf_layout.png: $(LAYOUT) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/ramp_buf.gds $@
+
+# the logic's self-checking bench around the model and its reset test, in Icarus
+logic:
+	$(PYTHON) benches/logic.py --dir build/logic
+
+# the stock OpenROAD flow of the logic under build/flow, and the routed design's figures
+flow:
+	$(PYTHON) flow/route.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

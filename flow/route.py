@@ -148,6 +148,28 @@ def report(results, work=WORK):
     return corners
 
 
+def summary(corners, drc, klayout):
+    """The routed design's figures: violations of every kind added up, and the worst slack and
+    select lead of the corners."""
+    antenna = max(int(found["antenna"]) for found in corners.values())
+    unrouted = max(int(found["unrouted"]) for found in corners.values())
+    figures = {
+        "violations": drc + klayout + antenna + unrouted,
+        "drc_violations": drc,
+        "klayout_drc_violations": klayout,
+        "antenna_nets": antenna,
+        "unrouted_nets": unrouted,
+        "setup_slack_ns": min(found["setup"] for found in corners.values()),
+        "hold_slack_ns": min(found["hold"] for found in corners.values()),
+        "select_lead_ns": max(found["lead"] for found in corners.values()),
+    }
+    for corner, found in corners.items():
+        figures[f"setup_slack_{corner}_ns"] = found["setup"]
+        figures[f"hold_slack_{corner}_ns"] = found["hold"]
+        figures[f"select_lead_{corner}_ns"] = found["lead"]
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--work", default=str(WORK), help="the flow's WORK_HOME")
@@ -161,20 +183,8 @@ def main(argv=None):
     except (FlowError, OSError, subprocess.TimeoutExpired) as error:
         print(f"flow failed: {error}", file=sys.stderr)
         return 1
-    antenna = max(int(found["antenna"]) for found in corners.values())
-    unrouted = max(int(found["unrouted"]) for found in corners.values())
-    print(f"violations = {drc + klayout + antenna + unrouted}")
-    print(f"drc_violations = {drc}")
-    print(f"klayout_drc_violations = {klayout}")
-    print(f"antenna_nets = {antenna}")
-    print(f"unrouted_nets = {unrouted}")
-    print(f"setup_slack_ns = {min(found['setup'] for found in corners.values()):.4f}")
-    print(f"hold_slack_ns = {min(found['hold'] for found in corners.values()):.4f}")
-    for corner, found in corners.items():
-        print(f"setup_slack_{corner}_ns = {found['setup']:.4f}")
-        print(f"hold_slack_{corner}_ns = {found['hold']:.4f}")
-        print(f"select_lead_{corner}_ns = {found['lead']:.4f}")
-    print(f"select_lead_ns = {max(found['lead'] for found in corners.values()):.4f}")
+    for name, value in summary(corners, drc, klayout).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"flow_wall_s = {spent['wall_s']:.1f}")
     print(f"flow_cpu_s = {spent['cpu_s']:.1f}")
     return 0
