@@ -107,9 +107,9 @@ def bits(levels, vdd):
     return word
 
 
-def deck(setup, vpd, trim, stop_ns, cosim, source="conversion.sp", extra=()):
+def deck(setup, vpd, trim, stop_ns, cosim, source="conversion.sp", extra=(), saves=()):
     """A run of benches/SOURCE up to stop_ns, with the code, supply and auto-zero reads that
-    fit in it and the control lines in extra after them."""
+    fit in it, the control lines in extra after them and the vectors in saves kept besides."""
     body = spice_run.include_paths((spice_run.ROOT / "benches" / source).read_text())
     title, rest = body.split("\n", 1)
     tclkq = CLOCK_TO_OUTPUT_NS[setup.process]
@@ -131,10 +131,11 @@ def deck(setup, vpd, trim, stop_ns, cosim, source="conversion.sp", extra=()):
         meas += [f"meas tran i_{s} avg i({s}) {window}" for s in SUPPLIES]
         echoes += [f'echo "{n}_v = $&{n}_v"' for n in code_nodes]
         echoes += [f'echo "i_{s} = $&i_{s}"' for s in SUPPLIES]
-        saves = "v(vs) v(vr) v(rampc) v(rampf) v(out) " + " ".join(f"i({s})" for s in SUPPLIES) + " " + \
+        kept = "v(vs) v(vr) v(rampc) v(rampf) v(out) " + " ".join(f"i({s})" for s in SUPPLIES) + " " + \
             " ".join(f"v({n})" for n in code_nodes)
     else:
-        saves = "v(vs) v(vr)"
+        kept = "v(vs) v(vr)"
+    kept = " ".join([kept, *saves])
     control = "\n".join([
         ".control",
         "set num_threads=1",
@@ -142,7 +143,7 @@ def deck(setup, vpd, trim, stop_ns, cosim, source="conversion.sp", extra=()):
         # the bridges and the co-simulated logic integrate nothing, so the default of every other
         # bench stands here too, with half the time points
         "set xtrtol=7",
-        f"save {saves}",
+        f"save {kept}",
         # a 0.5 ns step ceiling in place of the 0.1 ns default; the sample phase's figures agree
         # to seven digits and the run is a third shorter
         f"tran 0.1n {stop_ns * 1e-9:.6e} 0 0.5n",

@@ -52,7 +52,7 @@ module logic_bench;
     checks++;
     if (!ok) begin
       failures++;
-      $display("FAIL at %0t ns: %s", $time, what);
+      $display("FAIL at %0t: %s", $time, what);
     end
   endtask
 
@@ -168,6 +168,7 @@ module logic_bench;
   string vcd_path;
 
   initial begin
+    $timeformat(-9, 1, " ns", 0);
     if (!$value$plusargs("random=%d", random_count)) random_count = 0;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     marginal = $test$plusargs("marginal");

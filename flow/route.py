@@ -60,7 +60,8 @@ def routed(work=WORK):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME does not name the OpenROAD flow scripts")
-    work = Path(work)
+    # make runs in $FLOW_HOME, so a relative WORK_HOME would land there
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     results = work / "results" / DESIGN
     outputs = [results / name for name in ("6_final.odb", "6_final.v", "6_final.spef", "6_final.sdc")]
@@ -174,7 +175,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--work", default=str(WORK), help="the flow's WORK_HOME")
     args = parser.parse_args(argv)
-    work = Path(args.work)
+    work = Path(args.work).resolve()
     try:
         results, spent = routed(work)
         corners = report(results, work)
