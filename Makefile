@@ -9,7 +9,7 @@ PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/ramp_buf.mag
 
-.PHONY: all rtl sim convert trim trim-codes layout extract layout-png test pytest signoff check-corner clean
+.PHONY: all rtl sim convert trim trim-codes model boundary layout extract layout-png test pytest signoff check-corner clean
 
 all: rtl
 
@@ -39,6 +39,16 @@ trim: check-corner
 # fine chain, which the trim bench reports at every corner
 trim-codes: layout
 	$(PYTHON) benches/trim_codes.py
+
+# the real-number model at one corner: block parameters, two whole conversions either side of
+# the mid-scale boundary, and the DNL and INL of a fine sweep
+model: rtl check-corner
+	$(PYTHON) benches/model.py --corner $(CORNER) --dir build/runs/model_$(CORNER)
+
+# the model across every coarse boundary at every corner, from block parameters alone;
+# writes doc/boundary.md, misses too
+boundary:
+	$(PYTHON) benches/model.py --boundary --dir build/runs/boundary
 
 # the fine-ramp buffer, drawn from the kit's generators, and its capacitance-only extraction
 layout: $(LAYOUT)

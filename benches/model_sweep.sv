@@ -33,7 +33,7 @@ module model_sweep;
 
   always #10 clk = ~clk;
 
-  string inputs_path, out_path, line;
+  string inputs_path, out_path, line, mark;
   int    inputs, out, count, converted;
   real   next_vrst, next_vsig;
 
@@ -48,9 +48,11 @@ module model_sweep;
     #25 rst_n = 1'b1;
     converted = 0;
     while ($fgets(line, inputs) > 0) begin
-      count = $sscanf(line, "%f %f", next_vrst, next_vsig);
-      if (count <= 0) continue;
-      if (count != 2) $fatal(1, "model sweep: expected 'vrst vsig': %s", line);
+      // the closing mark keeps $sscanf off the end of the line, where simulators differ
+      line = {line, " ;"};
+      mark = "";
+      count = $sscanf(line, "%f %f %s", next_vrst, next_vsig, mark);
+      if (count != 3 || mark != ";") $fatal(1, "model sweep: expected 'vrst vsig': %s", line);
       @(negedge clk);
       vrst = next_vrst;
       vsig = next_vsig;

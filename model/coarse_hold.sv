@@ -16,6 +16,7 @@ module coarse_hold (
   real pedestal[Points];
   bit  level_given[Points];
   bit  pedestal_given[Points];
+  int  count;
 
   task automatic defaults();
     alpha = 1.0;
@@ -25,6 +26,7 @@ module coarse_hold (
       level_given[i] = 1'b0;
       pedestal_given[i] = 1'b0;
     end
+    count = 0;
   endtask
 
   task automatic set(input string name, input real value, output bit known);
@@ -44,26 +46,26 @@ module coarse_hold (
           known = 1'b1;
         end
       end
+      if (known) count = points();
     end
   endtask
 
   function automatic int points();
-    int count = 0;
-    for (int i = 0; i < Points; i++) begin
-      if (level_given[i] != pedestal_given[i])
-        $fatal(1, "coarse hold: pedestal point %0d needs both hold_pedestal_at_%0d and hold_pedestal_%0d", i, i, i);
-      if (level_given[i]) begin
-        if (i != count) $fatal(1, "coarse hold: pedestal points must be numbered from 0 without gaps");
-        if (count > 0 && pedestal_level[i] <= pedestal_level[i - 1])
-          $fatal(1, "coarse hold: pedestal levels must ascend");
-        count++;
-      end
-    end
-    return count;
+    int n = 0;
+    for (int i = 0; i < Points; i++) if (level_given[i] || pedestal_given[i]) n = i + 1;
+    return n;
   endfunction
 
+  task automatic check();
+    for (int i = 0; i < count; i++) begin
+      if (!level_given[i] || !pedestal_given[i])
+        $fatal(1, "coarse hold: pedestal point %0d needs both hold_pedestal_at_%0d and hold_pedestal_%0d", i, i, i);
+      if (i > 0 && pedestal_level[i] <= pedestal_level[i - 1])
+        $fatal(1, "coarse hold: pedestal levels must ascend");
+    end
+  endtask
+
   function automatic real pedestal_at(input real level);
-    int count = points();
     if (count == 0) return 0.0;
     if (level <= pedestal_level[0]) return pedestal[0];
     for (int i = 1; i < count; i++)

@@ -117,11 +117,14 @@ module illstair_model (
           line = line.substr(0, i - 1);
           break;
         end
+      // the closing mark keeps $sscanf off the end of the line, where simulators differ
+      line = {line, " ;"};
       name = "";
       extra = "";
       count = $sscanf(line, "%s %f %s", name, value, extra);
-      if (count <= 0 || name == "") continue;
-      if (count != 2) $fatal(1, "model parameters, line %0d: expected 'name value': %s", line_number, line);
+      if (name == ";") continue;
+      if (count != 3 || extra != ";")
+        $fatal(1, "model parameters, line %0d: expected 'name value': %s", line_number, line);
       apply(name, value, line_number);
     end
     $fclose(fd);
@@ -138,6 +141,9 @@ module illstair_model (
     coarse_hold.defaults();
     comparator.defaults();
     if ($value$plusargs("params=%s", params_path)) load(params_path);
+    buf_coarse.check();
+    buf_fine.check();
+    coarse_hold.check();
   end
 
 endmodule
