@@ -2,10 +2,11 @@
 against two whole-circuit conversions, and its DNL and INL over all 1024 codes.
 
 The block simulations, through the corner's header and the cells as signoff hands them over:
-every tap of both strings through its switch and buffer (operating points, the fine string at
-the trim code of the corner's process), alpha and the span at VR (the trim bench's span deck at
-T(16)), the hold pedestal at three held levels (benches/held_level.sp), and the comparator's
-trip offset, resolution and timing (benches/comparator.sp at mid-scale).
+every tap of both strings through its switch (one DC sweep, the fine string at the trim code
+of the corner's process), the ramp buffer's offset over the coarse levels and the fine range
+(DC sweeps, as benches/buffer_offset.sp), alpha and the span at VR (the trim bench's span deck
+at T(16)), the hold pedestal at three held levels (benches/held_level.sp), and the
+comparator's trip offset, resolution and timing (benches/comparator.sp at mid-scale).
 
 Prints code_difference (the largest difference between the model's codes and those of two
 whole conversions 1 LSB either side of the mid-scale boundary, skipped with SIGNOFF_WHOLE=0),
@@ -39,8 +40,8 @@ MIDSCALE_VINS = (0.911, 0.913)
 PEDESTAL_CODES = (2, 16, 30)
 COMPARATOR_VIN = 0.9125
 POINTS_PER_CODE = 16
-# Verilator runs the sweep about ten times faster than Icarus, build included; Icarus runs the
-# same sources (--simulator icarus)
+# the sweep of 16448 conversions takes about 6 s in Verilator after a 15 s build, and about 70 s
+# in Icarus, which runs the same sources (--simulator icarus)
 SIMULATOR = "verilator"
 # pixel reset level of the model's conversions; the signal level sets VS
 VRST = 1.6
@@ -254,8 +255,14 @@ def block_params(setup):
 
 # the model
 
+BUILT = {}
+
+
 def compile_model(folder, simulator):
-    """The sweep bench around the model, built in the run folder; returns the command that runs it."""
+    """The sweep bench around the model, built once a run in the run folder; returns the command
+    that runs it."""
+    if (folder, simulator) in BUILT:
+        return BUILT[folder, simulator]
     for path in [SWEEP_BENCH, LOGIC, *MODEL_SOURCES]:
         if not path.is_file():
             raise ModelError(f"missing {path}")
@@ -279,6 +286,7 @@ def compile_model(folder, simulator):
     (folder / f"{simulator}_build.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise ModelError(f"{command[0]} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    BUILT[folder, simulator] = run
     return run
 
 
