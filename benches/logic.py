@@ -123,17 +123,16 @@ def bench(folder):
 
 def activity(netlist, cell_models, folder):
     """One conversion of the routed netlist inside the model, dumped to folder/activity.vcd
-    from the edge that takes start until valid. Returns the VCD's path and the scope of the
-    logic in it."""
+    from the edge that takes start until 9 ns past valid, and its code checked. Returns the
+    VCD's path and the scope of the logic in it."""
     folder = Path(folder)
     image = compile_bench([BENCH, *model_sources(), *cell_models, netlist], folder / "activity.vvp",
                           defines=("FUNCTIONAL", "UNIT_DELAY=#0"))
     vcd = folder / "activity.vcd"
-    done = subprocess.run(["vvp", "-n", str(image), f"+vcd={vcd}"], cwd=folder, capture_output=True,
-                          text=True, timeout=TIMEOUT_S)
-    (folder / "activity.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "$finish called" not in done.stdout + done.stderr:
-        raise LogicError(f"the activity run failed, see {folder / 'activity.log'}")
+    # the netlist's own code of that conversion is checked too
+    found = run(image, folder, "activity", [f"+vcd={vcd}"])
+    if found["failures"] != 0:
+        raise LogicError(f"the routed netlist converted wrongly in the activity run, see {folder / 'activity.log'}")
     if not vcd.is_file() or vcd.stat().st_size == 0:
         raise LogicError("the activity run wrote no VCD")
     return vcd, "logic_bench/model/ctrl"

@@ -10,9 +10,11 @@ module logic_bench;
   localparam int ValidCycles = 40 + 32 + 8 + 64 + 2;
   localparam int WaitCycles = 200;
   localparam int IdleCycles = 8;
+  // the power bench's held level, placed mid-code
+  localparam real ActivityLevel = 0.7315;
 
   logic clk = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n = 1'bx;
   logic start = 1'b0;
   real  vrst = Vrst;
   real  vsig = Vrst;
@@ -172,21 +174,25 @@ module logic_bench;
     if (!$value$plusargs("random=%d", random_count)) random_count = 0;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     marginal = $test$plusargs("marginal");
-    #25 rst_n = 1'b1;
+    // reset asserted after time 0, where the model's processes already wait on the logic's outputs
+    #1 rst_n = 1'b0;
+    #24 rst_n = 1'b1;
 
     // switching activity of one conversion of the logic alone
     if ($value$plusargs("vcd=%s", vcd_path)) begin
-      pixel(0.731);
+      pixel(ActivityLevel);
       @(negedge clk) start = 1'b1;
       @(posedge clk);
       $dumpfile(vcd_path);
       $dumpvars(0, model.ctrl);
       @(negedge clk) start = 1'b0;
       wait (valid === 1'b1);
-      #9 $dumpoff;
+      #1 check(d == ideal_code(ActivityLevel),
+               $sformatf("activity run: D = %0d, expected %0d", d, ideal_code(ActivityLevel)));
+      #8 $dumpoff;
       $display("vcd_end_ns = %0t", $time);
-      $display("checks = 0");
-      $display("failures = 0");
+      $display("checks = %0d", checks);
+      $display("failures = %0d", failures);
       $finish;
     end
 
