@@ -9,7 +9,7 @@ PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/ramp_buf.mag
 
-.PHONY: all rtl sim convert trim trim-codes layout extract layout-png test pytest signoff check-corner clean
+.PHONY: all rtl sim convert trim trim-codes layout extract layout-png record datasheet test pytest signoff check-corner clean
 
 all: rtl
 
@@ -55,6 +55,16 @@ layout-png: doc/ramp_buf_layout.png
 
 doc/ramp_buf_layout.png: $(LAYOUT) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/ramp_buf.gds $@
+
+# what the datasheet needs from a sign-off run folder, kept in doc/records/NAME, e.g.
+# make record RUN=build/signoff/illstair NAME=ci-04f7e37
+record:
+	@test -n "$(RUN)" -a -n "$(NAME)" || { echo "usage: make record RUN=build/signoff/illstair NAME=ci-<commit>" >&2; exit 2; }
+	$(PYTHON) doc/datasheet.py record $(RUN) $(NAME)
+
+# doc/datasheet.md and doc/plots/ from the newest record, or from NAME=...
+datasheet:
+	$(PYTHON) doc/datasheet.py write $(if $(NAME),--name $(NAME))
 
 pytest:
 	$(PYTHON) -m pytest -q tests
