@@ -747,7 +747,7 @@ def spec_table(rows, pending):
     return "\n".join(lines)
 
 
-def model_section(name, record_dir, runner, work):
+def model_section(name, record_dir, runner, work, plots=PLOTS):
     """Renders the model's plots from the recorded parameters; returns the section's text."""
     params = sorted((record_dir / "model").glob("*/params.txt"))
     wanted = [p for p in params if p.parent.name == "tt" or p.parent.name.startswith("ss")]
@@ -768,7 +768,7 @@ def model_section(name, record_dir, runner, work):
         if result.returncode != 0:
             raise RecordError(f"{runner} --params {path}: exit {result.returncode}\n{result.stderr[-2000:]}")
         runs.append((path.parent.name, folder))
-    worst = plot_model(runs, PLOTS / "model_transfer.png", PLOTS / "model_dnl.png")
+    worst = plot_model(runs, plots / "model_transfer.png", plots / "model_dnl.png")
     lines = ["The model runs alone from the parameter files that the model bench took at each "
              "corner (doc/records/{}/model/), with no transistor simulation. Source: model.".format(name),
              "", "| Corner | Largest DNL | Largest INL |", "|---|---|---|"]
@@ -778,7 +778,8 @@ def model_section(name, record_dir, runner, work):
     return "\n".join(lines)
 
 
-def write(name=None, records=RECORDS, out=DATASHEET, runner=MODEL_RUNNER, work=ROOT / "build" / "datasheet"):
+def write(name=None, records=RECORDS, out=DATASHEET, runner=MODEL_RUNNER, work=ROOT / "build" / "datasheet",
+          plots=PLOTS):
     name = name or newest_record(records)
     record_dir = Path(records) / name
     meta_path = record_dir / "record.toml"
@@ -903,7 +904,7 @@ def write(name=None, records=RECORDS, out=DATASHEET, runner=MODEL_RUNNER, work=R
         w("signoff/pending was empty at the recorded commit.\n\n")
 
     w("## Plots\n\n### Model transfer and DNL\n\n")
-    w(model_section(name, record_dir, runner, work) + "\n")
+    w(model_section(name, record_dir, runner, work, Path(plots)) + "\n")
 
     w("### Whole conversions from the transistors\n\n")
     w("Whole-circuit conversions, pixel model to corrected code with the logic co-simulated: "
@@ -916,7 +917,7 @@ def write(name=None, records=RECORDS, out=DATASHEET, runner=MODEL_RUNNER, work=R
         w(f"| {c['bench']}/{c['run']} | {c['corner']} | {c['vin'] or 'dark pixel'} | {c['vin_held'] * 1e3:.3f} mV "
           f"| {c['dc']} | {c['df']} | {c['d']} | {c['code_error']} LSB | {c['trim_code']} |\n")
     if any(c["bench"] == "conversion" for c in conversions):
-        plot_boundaries(conversions, PLOTS / "boundary_codes.png")
+        plot_boundaries(conversions, Path(plots) / "boundary_codes.png")
         w("\n![Boundary codes](plots/boundary_codes.png)\n\n")
     else:
         w(f"\nThe boundary conversions are {NOT_MEASURED}.\n\n")
