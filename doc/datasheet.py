@@ -289,15 +289,21 @@ def pyplot():
     return plt
 
 
-def save(fig, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.tight_layout()
-    fig.savefig(path, metadata={"Software": None})
-    fig.clf()
+def save(fig, path, tight=True):
+    """PNG with a 64-colour palette, which keeps a dense plot to a few tens of kB."""
+    from PIL import Image
     import matplotlib.pyplot as plt
 
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if tight:
+        fig.tight_layout()
+    buffer_png = io.BytesIO()
+    fig.savefig(buffer_png, format="png")
     plt.close(fig)
+    buffer_png.seek(0)
+    image = Image.open(buffer_png).convert("RGB").quantize(colors=64, dither=Image.Dither.NONE)
+    image.save(path, optimize=True)
 
 
 def plot_buffer_step(fine_txt, png, title):
@@ -378,10 +384,7 @@ def plot_boundaries(conversions, png):
                 for i, c in enumerate(corners)]
     fig.legend(handles, ["ideal"] + corners, loc="lower center", ncol=len(corners) + 1, fontsize=7)
     fig.tight_layout(rect=(0, 0.08, 1, 1))
-    path = Path(png)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, metadata={"Software": None})
-    plt.close(fig)
+    save(fig, png, tight=False)
 
 
 def read_model_csv(path, columns):
@@ -406,15 +409,23 @@ def read_model_csv(path, columns):
 def plot_model(runs, transfer_png, dnl_png):
     """Transfer error and DNL/INL of the model at each recorded corner."""
     plt = pyplot()
-    fig, ax = plt.subplots(figsize=(5.2, 2.8))
+    fig, (whole, zoom) = plt.subplots(1, 2, figsize=(6.4, 2.8))
+    ideal_vs = np.linspace(VRL + 504 * LSB, VRL + 520 * LSB, 1601)
+    zoom.step(ideal_vs, np.floor((ideal_vs - VRL) / LSB + 1e-9), where="post", color="0.5", lw=0.8,
+              label="ideal")
     for corner, folder in runs:
         data = read_model_csv(folder / "transfer.csv", ("vs_v", "code"))
-        ideal = np.clip(np.floor((data[:, 0] - VRL) / LSB + 1e-9), 0, 1023)
-        ax.plot(data[:, 0], data[:, 1] - ideal, lw=0.8, label=corner)
-    ax.set_xlabel("held VS (V)")
-    ax.set_ylabel("D - ideal code (LSB)")
-    ax.set_title("model transfer, error against floor((VS - 0.400 V) / 1 mV)", fontsize=8)
-    ax.legend(fontsize=7)
+        whole.plot(data[:, 0], data[:, 1], lw=0.8, label=corner)
+        near = (data[:, 0] >= ideal_vs[0]) & (data[:, 0] <= ideal_vs[-1])
+        zoom.step(data[near, 0], data[near, 1], where="post", lw=0.8, label=corner)
+    whole.set_xlabel("held VS (V)")
+    whole.set_ylabel("code D")
+    whole.set_title("model transfer", fontsize=8)
+    whole.legend(fontsize=7)
+    zoom.set_xlabel("held VS (V)")
+    zoom.set_title("around the mid-scale boundary, code 512", fontsize=8)
+    zoom.ticklabel_format(useOffset=False)
+    zoom.legend(fontsize=7)
     save(fig, transfer_png)
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5.2, 3.6), sharex=True)
