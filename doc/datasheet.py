@@ -68,14 +68,14 @@ PROGRESS_LINE = re.compile(r"^\[\s*[\d.]+ s\] ")
 
 
 def read_figures(path):
-    """The 'name = number' lines of a command bench's log; progress lines are skipped and
-    any other line is an error."""
+    """The 'name = number' lines of a command bench's log; progress and '#' comment lines are
+    skipped and any other line is an error."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: missing")
     figures = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip() or PROGRESS_LINE.match(line):
+        if not line.strip() or line.startswith("#") or PROGRESS_LINE.match(line):
             continue
         match = FIGURE_LINE.match(line)
         if not match:
@@ -895,8 +895,8 @@ def write(name=None, records=RECORDS, out=DATASHEET, runner=MODEL_RUNNER, work=R
       f"{verdict_words}.\n\n")
     w(spec_table(locked, pending) + "\n\n")
     w("### Rows of the project\n\n")
-    w("These rows cover faults that the design review of the plan found, each with a limit "
-      "that the project set.\n\n")
+    w("These rows cover faults that the design reviews found, each with a limit that the "
+      "project set, and the drawn buffer's own row in signoff/ramp_buf.toml.\n\n")
     w(spec_table(own, pending) + "\n\n")
     drawn = [c for c in checks if c["check"] in ("drc", "lvs", "pex") and c["config"] != meta["run"]]
     if drawn:
@@ -1024,8 +1024,8 @@ runs its analog part at 2.8 V (Section V, Table 2) from a 25 MHz clock (Section 
 |---|---|---|---|
 | Input range and LSB | analog supply 2.8 V | 0.400 to 1.424 V of held VS, 1 LSB = 1.0 mV | a 4T source follower swings about 0.9 V at 1.8 V, and the ramps must stay inside the range of the buffers and switches at 1.7 V; every charge, offset and settling budget is then a fraction of 1 mV |
 | Overlap | a 6-bit fine ramp keeps a sample whose held level is off by up to one coarse step inside the fine range, so no dead band is left (Section III.1) | the same ±16 LSB overlap, D = 32·Dc + Df − 16; it also absorbs a coarse decision that comes early or late, because the held level and Dc come from the same tap | the held level's own error still moves the code LSB for LSB, and at 1 mV a switch pedestal is several LSB, so the held level is made exact (half-size dummies, rows on the held level over T(1) to T(30)) rather than left to the overlap |
-| Hold instant | the comparator's changed output turns the feedback switch off and stores the coarse level (Section III.1) | the hold opens on the clock edge that reads the coarse decision, and both DACs' tap switches break at least 0.5 ns later | standard-cell clock-to-output delays at the slow corner are of the order of the whole race, so only a relative order can be kept, and the old tap's break would otherwise kick VR through the buffer; the DAC drivers carry the delay |
-| Comparator | offset removed by the correlated double sampling (Section III.1) | both inputs AC-coupled, a PMOS LVT first stage auto-zeroed to a bias level, output-offset storage into a clocked latch | at each trip both gates follow the held level in common mode, down to about −0.87 V below their auto-zero level at code 0; an NMOS pair, or a pair auto-zeroed to its own drain, leaves saturation at 1.7 V |
+| Hold instant | the comparator's changed output turns the feedback switch off and stores the coarse level (Section III.1) | the comparator is a latch strobed inside the step, and the hold opens on the next clock edge, the one that reads its decision; both DACs' tap switches break at least 0.5 ns later | a latch gives the gain to decide 0.1 LSB in the step; standard-cell clock-to-output delays at the slow corner (up to 0.7 ns for one flip-flop) cannot keep absolute windows, so only the relative order is kept, by a delay in the DAC drivers, and the old tap's break would otherwise kick VR through the buffer |
+| Comparator | offset removed by the correlated double sampling (Section III.1) | both inputs AC-coupled, a PMOS LVT first stage auto-zeroed to a bias level, output-offset storage into a clocked latch | at each trip both gates follow the held level in common mode, to about 0.87 V below their auto-zero level at code 0; an NMOS pair, or a pair auto-zeroed to its own drain, leaves saturation at 1.7 V |
 | Clamp level | not given | VS clamps to T(31) = 1.392 V, so dark reads about 992 | the clamp's pedestal is about one code at 1 mV; a clamp at the top of the range would clip every dark pixel at 1023 |
 | Switches near mid-rail | not given | LVT transmission gates for the hold and the mid-range taps, sized at ss_m20 at their weakest level | regular-Vt devices have 0 to 60 mV of overdrive near 0.9 V at 1.7 V and −20 C |
 | Coarse-hold capacitor | CJ, size not given | CJ = {cj:.2f} pF (typical, from the drawn size) | the fine step reaches VR scaled by α = CJ/(CJ + C_VR); a large CJ keeps α above 0.9 against 55 to 70 fF on VR, and the held level's droop through LVT leakage small |
