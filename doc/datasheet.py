@@ -992,8 +992,11 @@ def write(name=None, records=RECORDS, out=DATASHEET, runner=MODEL_RUNNER, work=R
       "the coarse hold. Their capacitance is estimated at the typical corner from the kit's "
       f"density, {MIM_AREA_F_PER_UM2 * 1e15:.2f} fF/µm² of area and "
       f"{MIM_PERIMETER_F_PER_UM * 1e15:.2f} fF/µm of perimeter on the drawn size less "
-      f"{-MIM_DW_UM * 1000:.0f} nm (camimc, cpmimc and m3_dw in the kit's ngspice model files "
-      "for typical capacitors). The area is the drawn capacitor area, without spacing.\n\n")
+      f"{-MIM_DW_UM * 1000:.0f} nm: camimc and cpmimc in the kit's "
+      "libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice and m3_dw in "
+      "libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice. The kit's capacitance corners "
+      "move the area density to 1.778 and 2.231 fF/µm². The area is the drawn capacitor area, "
+      "without spacing.\n\n")
     w("| Cell | Devices | Drawn area | Capacitance |\n|---|---|---|---|\n")
     total_area = total_cap = 0.0
     for cell in COLUMN_CELLS:

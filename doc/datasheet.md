@@ -238,7 +238,7 @@ The analog supply draws 1814.6 µA on average.
 
 ## Column capacitor area
 
-The capacitors of one column are cap_mim_m3_1 devices in the sampler, the comparator and the coarse hold. Their capacitance is estimated at the typical corner from the kit's density, 2.00 fF/µm² of area and 0.19 fF/µm of perimeter on the drawn size less 25 nm (camimc, cpmimc and m3_dw in the kit's ngspice model files for typical capacitors). The area is the drawn capacitor area, without spacing.
+The capacitors of one column are cap_mim_m3_1 devices in the sampler, the comparator and the coarse hold. Their capacitance is estimated at the typical corner from the kit's density, 2.00 fF/µm² of area and 0.19 fF/µm of perimeter on the drawn size less 25 nm: camimc and cpmimc in the kit's libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice and m3_dw in libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice. The kit's capacitance corners move the area density to 1.778 and 2.231 fF/µm². The area is the drawn capacitor area, without spacing.
 
 | Cell | Devices | Drawn area | Capacitance |
 |---|---|---|---|
