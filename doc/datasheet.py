@@ -1,17 +1,8 @@
 #!/usr/bin/env python3
-"""Records of sign-off runs, and the datasheet made from them.
+"""Records of sign-off runs (make record), and the datasheet made from them (make datasheet).
 
-    python3 doc/datasheet.py record RUN NAME   (make record RUN=... NAME=...)
-    python3 doc/datasheet.py write [--name NAME]   (make datasheet)
-
-A record (doc/records/NAME/) keeps the figures that the datasheet needs from one
-run folder of `signoff run` or `signoff sim` and nothing like a waveform: the
-run's spec/table.md and spec/values.csv, the rows with their sources, the whole
-conversions' codes, the trim and power figures, the column's capacitors, the
-model's parameter files, and the two plots that need the run's wrdata records
-(the fine buffer's step and loop). The datasheet is written from the newest
-record, or from the one named, and renders the model's plots by running the
-model alone on the recorded parameters.
+A record keeps what the datasheet needs from one sign-off run folder, and nothing like a
+waveform: the plots that need the run's wrdata records are rendered into it instead.
 """
 
 import argparse
@@ -558,8 +549,9 @@ def record(run, name, records=RECORDS):
         for needed in ("trim_code", "span_lsb", "residual_lsb"):
             if needed not in figures:
                 raise RecordError(f"{folder}/command.log: no {needed}")
-        trims.append([corner, int(figures["trim_code"]), figures["span_lsb"], figures["residual_lsb"]])
-    write_csv(target / "trim.csv", ["corner", "trim_code", "span_lsb", "residual_lsb"], trims)
+        trims.append([folder.name, corner, int(figures["trim_code"]), figures["span_lsb"],
+                      figures["residual_lsb"]])
+    write_csv(target / "trim.csv", ["run", "corner", "trim_code", "span_lsb", "residual_lsb"], trims)
     shutil.copyfile(repo / "benches" / "trim_codes.toml", target / "trim_codes.toml")
 
     power = []
@@ -758,7 +750,7 @@ def spec_table(rows, pending):
     return "\n".join(lines)
 
 
-def model_section(name, record_dir, runner, work, plots=PLOTS):
+def model_section(name, record_dir, runner, work, plots=PLOTS, meta_run="illstair"):
     """Renders the model's plots from the recorded parameters; returns the section's text."""
     params = sorted((record_dir / "model").glob("*/params.txt"))
     wanted = [p for p in params if p.parent.name == "tt" or p.parent.name.startswith("ss")]
@@ -780,11 +772,12 @@ def model_section(name, record_dir, runner, work, plots=PLOTS):
             raise RecordError(f"{runner} --params {path}: exit {result.returncode}\n{result.stderr[-2000:]}")
         runs.append((path.parent.name, folder))
     worst = plot_model(runs, plots / "model_transfer.png", plots / "model_dnl.png")
-    lines = ["The model runs alone from the parameter files that the model bench took at each "
-             "corner (doc/records/{}/model/), with no transistor simulation. Source: model.".format(name),
+    lines = ["The model runs alone, with no transistor simulation, from the parameter files that "
+             f"the model bench took in its run folders {', '.join(meta_run + '/spec/model/' + p.parent.name for p in wanted)}, "
+             f"kept in doc/records/{name}/model/. Source: model.",
              "", "| Corner | Largest DNL | Largest INL |", "|---|---|---|"]
     lines += [f"| {corner} | {dnl:.3f} LSB | {inl:.3f} LSB |" for corner, (dnl, inl) in worst.items()]
-    lines += ["", "![Model transfer error](plots/model_transfer.png)", "",
+    lines += ["", "![Model transfer](plots/model_transfer.png)", "",
               "![Model DNL and INL](plots/model_dnl.png)", ""]
     return "\n".join(lines)
 
@@ -915,7 +908,7 @@ def write(name=None, records=RECORDS, out=DATASHEET, runner=MODEL_RUNNER, work=R
         w("signoff/pending was empty at the recorded commit.\n\n")
 
     w("## Plots\n\n### Model transfer and DNL\n\n")
-    w(model_section(name, record_dir, runner, work, Path(plots)) + "\n")
+    w(model_section(name, record_dir, runner, work, Path(plots), meta["run"]) + "\n")
 
     w("### Whole conversions from the transistors\n\n")
     w("Whole-circuit conversions, pixel model to corrected code with the logic co-simulated: "
@@ -936,8 +929,9 @@ def write(name=None, records=RECORDS, out=DATASHEET, runner=MODEL_RUNNER, work=R
     w("### Fine buffer step and loop\n\n")
     w("The buffer bench at tt, with the drawn ramp buffer's extraction: the fine DAC cell steps "
       "one tap down and back into the buffer, which drives the 10 pF bank, and a third copy of "
-      "the buffer, broken at its feedback input at 0.912 V, gives the loop gain. "
-      "Source: transistors, extracted ramp buffer and schematic blocks.\n\n")
+      "the buffer, broken at its feedback input at 0.912 V, gives the loop gain. Run folder "
+      f"{meta['run']}/spec/buffer/tt, whose wrdata records the plots were rendered from when the "
+      "record was made. Source: transistors, extracted ramp buffer and schematic blocks.\n\n")
     w(f"![Fine buffer step]({relative}/buffer_step.png)\n\n")
     w(f"![Fine buffer loop]({relative}/buffer_loop.png)\n\n")
 
@@ -958,9 +952,9 @@ def write(name=None, records=RECORDS, out=DATASHEET, runner=MODEL_RUNNER, work=R
     for process, code in codes.items():
         w(f"| {process} | {code} |\n")
     if trims:
-        w("\n| Corner | Code chosen | Span after trim | Residual at the chosen code |\n|---|---|---|---|\n")
+        w("\n| Run folder | Code chosen | Span after trim | Residual at the chosen code |\n|---|---|---|---|\n")
         for t in trims:
-            w(f"| {t['corner']} | {t['trim_code']} | {fmt(t['span_lsb'], 5)} LSB | {fmt(t['residual_lsb'], 3)} LSB |\n")
+            w(f"| {meta['run']}/spec/trim/{t['run']} | {t['trim_code']} | {fmt(t['span_lsb'], 5)} LSB | {fmt(t['residual_lsb'], 3)} LSB |\n")
     else:
         w(f"\nThe trim bench's figures are {NOT_MEASURED}.\n")
 
@@ -972,7 +966,8 @@ def write(name=None, records=RECORDS, out=DATASHEET, runner=MODEL_RUNNER, work=R
         w(f"The power at tt is {NOT_MEASURED}.\n\n")
     else:
         w("Supply and reference power over one whole conversion at tt (1.8 V, 27 C), from the "
-          "power bench. Source: transistors, extracted ramp buffer and schematic blocks.\n\n")
+          f"power bench (run folder {meta['run']}/spec/power/tt). Source: transistors, extracted "
+          "ramp buffer and schematic blocks.\n\n")
         w("| Part | Power |\n|---|---|\n")
         labels = {"buffers_mw": "both ramp buffers", "strings_mw": "both strings",
                   "column_mw": "one column", "logic_mw": "logic", "analog_mw": "analog part",

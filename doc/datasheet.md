@@ -195,7 +195,7 @@ Whole-circuit conversions, pixel model to corrected code with the logic co-simul
 
 ### Fine buffer step and loop
 
-The buffer bench at tt, with the drawn ramp buffer's extraction: the fine DAC cell steps one tap down and back into the buffer, which drives the 10 pF bank, and a third copy of the buffer, broken at its feedback input at 0.912 V, gives the loop gain. Source: transistors, extracted ramp buffer and schematic blocks.
+The buffer bench at tt, with the drawn ramp buffer's extraction: the fine DAC cell steps one tap down and back into the buffer, which drives the 10 pF bank, and a third copy of the buffer, broken at its feedback input at 0.912 V, gives the loop gain. Run folder illstair/spec/buffer/tt, whose wrdata records the plots were rendered from when the record was made. Source: transistors, extracted ramp buffer and schematic blocks.
 
 ![Fine buffer step](records/ci-04f7e37/buffer_step.png)
 
@@ -217,16 +217,16 @@ The 4-bit fine-ramp gain trim spans ±10 %. The code of each process is chosen b
 | ss | 9 |
 | ff | 11 |
 
-| Corner | Code chosen | Span after trim | Residual at the chosen code |
+| Run folder | Code chosen | Span after trim | Residual at the chosen code |
 |---|---|---|---|
-| ff_85 | 11 | 63.284 LSB | 0.545 LSB |
-| ss_85 | 9 | 63.467 LSB | 0.403 LSB |
-| ss_m20 | 9 | 64.323 LSB | 0.403 LSB |
-| tt | 10 | 63.59 LSB | 0.41 LSB |
+| illstair/spec/trim/ff_85 | 11 | 63.284 LSB | 0.545 LSB |
+| illstair/spec/trim/ss_85 | 9 | 63.467 LSB | 0.403 LSB |
+| illstair/spec/trim/ss_m20 | 9 | 64.323 LSB | 0.403 LSB |
+| illstair/spec/trim/tt | 10 | 63.59 LSB | 0.41 LSB |
 
 ## Power
 
-Supply and reference power over one whole conversion at tt (1.8 V, 27 C), from the power bench. Source: transistors, extracted ramp buffer and schematic blocks.
+Supply and reference power over one whole conversion at tt (1.8 V, 27 C), from the power bench (run folder illstair/spec/power/tt). Source: transistors, extracted ramp buffer and schematic blocks.
 
 | Part | Power |
 |---|---|
