@@ -731,6 +731,10 @@ def status_words(status):
     return re.sub(r" on the (schematic|layout)\b", "", status)
 
 
+def table_cell(text):
+    return str(text).replace("|", "\\|")
+
+
 def spec_table(rows, pending):
     lines = ["| Row | Limit | Worst figure | Where, run folder | Source | Status |",
              "|---|---|---|---|---|---|"]
@@ -745,7 +749,7 @@ def spec_table(rows, pending):
             about += " (stretch row, gates nothing)"
         limit = f"{row['limit']} {row['unit']}".strip()
         where = f"{row['where']}, {row['config']}/spec/{row['run']}" if measured else "-"
-        lines.append(f"| {row['name']}: {about} | {limit} | {worst} | {where} "
+        lines.append(f"| {row['name']}: {table_cell(about)} | {table_cell(limit)} | {table_cell(worst)} | {table_cell(where)} "
                      f"| {row['source'] or '-'} | {status} |")
     return "\n".join(lines)
 
@@ -895,14 +899,14 @@ def write(name=None, records=RECORDS, out=DATASHEET, runner=MODEL_RUNNER, work=R
     if drawn:
         w("Checks of the drawn ramp buffer in its own configuration:\n\n| Configuration | Check | Status | Result |\n|---|---|---|---|\n")
         for c in drawn:
-            w(f"| signoff/{c['config']}.toml | {c['check']} | {c['status']} | {c['text']} |\n")
+            w(f"| signoff/{c['config']}.toml | {c['check']} | {c['status']} | {table_cell(c['text'])} |\n")
         w("\n")
     w("### Open items\n\n")
     if pending:
         w("Items of signoff/pending at the recorded commit, with their reasons. No release is "
           "cut while one stands.\n\n| Item | Reason |\n|---|---|\n")
         for item, reason in pending.items():
-            w(f"| {item} | {reason} |\n")
+            w(f"| {item} | {table_cell(reason)} |\n")
         w("\n")
     else:
         w("signoff/pending was empty at the recorded commit.\n\n")
