@@ -416,6 +416,7 @@ def plot_model(runs, transfer_png, dnl_png):
     zoom.set_xlabel("held VS (V)")
     zoom.set_title("around the mid-scale boundary, code 512", fontsize=8)
     zoom.ticklabel_format(useOffset=False)
+    zoom.yaxis.get_major_locator().set_params(integer=True)
     zoom.legend(fontsize=7)
     save(fig, transfer_png)
 
@@ -757,7 +758,8 @@ def spec_table(rows, pending):
 def model_section(name, record_dir, runner, work, plots=PLOTS, meta_run="illstair"):
     """Renders the model's plots from the recorded parameters; returns the section's text."""
     params = sorted((record_dir / "model").glob("*/params.txt"))
-    wanted = [p for p in params if p.parent.name == "tt" or p.parent.name.startswith("ss")]
+    wanted = sorted((p for p in params if p.parent.name == "tt" or p.parent.name.startswith("ss")),
+                    key=lambda p: (p.parent.name != "tt", p.parent.name))
     if not wanted:
         return (f"The model's transfer and DNL are {NOT_MEASURED}: the record holds no model "
                 "parameters, because the model bench did not run.\n")
