@@ -482,21 +482,27 @@ def conversions_of(spec_dir, corners):
     return found
 
 
-def config_rows_and_checks(run, repo, corners=None):
+def config_name(run):
+    """The configuration of a run folder: build/signoff/NAME after `signoff run`, and
+    build/signoff/NAME.sim.BENCH after `signoff sim`."""
+    return Path(run).name.split(".sim.")[0]
+
+
+def config_rows_and_checks(run, repo):
     """Rows of one configuration's run folder, and the items of its report.json checks."""
-    config = repo / "signoff" / f"{run.name}.toml"
+    config = repo / "signoff" / f"{config_name(run)}.toml"
     config_rows, config_corners = load_config(config)
     rows = rows_of_run(run / "spec", config_rows)
     for row in rows:
-        row["config"] = run.name
+        row["config"] = config_name(run)
+        if row["run"]:
+            row["run"] = f"{run.name}/spec/{row['run']}"
     checks = []
     report = run / "report.json"
-    if not report.is_file():
-        raise RecordError(f"{report}: missing")
-    data = json.loads(report.read_text())
+    data = json.loads(report.read_text()) if report.is_file() else {"verdict": "none, no report.json"}
     for check, body in data.get("checks", {}).items():
         for item in body.get("items", []):
-            checks.append([run.name, check, item.get("status", ""), item.get("name", ""), item.get("text", "")])
+            checks.append([config_name(run), check, item.get("status", ""), item.get("name", ""), item.get("text", "")])
     return rows, checks, config_corners, data.get("verdict", "")
 
 
@@ -512,7 +518,7 @@ def record(run, name, records=RECORDS):
     others = sorted(p for p in run.parent.iterdir()
                     if p != run and (p / "spec" / "table.md").is_file()
                     and (repo / "signoff" / f"{p.name}.toml").is_file())
-    verdicts = [[run.name, verdict]]
+    verdicts = [[config_name(run), verdict]]
     target = Path(records) / name
     if target.exists():
         shutil.rmtree(target)
@@ -526,7 +532,7 @@ def record(run, name, records=RECORDS):
         other_rows, other_checks, _, other_verdict = config_rows_and_checks(other, repo)
         rows += other_rows
         checks += other_checks
-        verdicts.append([other.name, other_verdict])
+        verdicts.append([config_name(other), other_verdict])
         (target / other.name).mkdir()
         for file in ("table.md", "values.csv"):
             shutil.copyfile(other / "spec" / file, target / other.name / file)
@@ -588,7 +594,7 @@ def record(run, name, records=RECORDS):
         "name": name,
         "commit": commit,
         "tree": "modified" if changed else "clean",
-        "config": f"signoff/{run.name}.toml",
+        "config": f"signoff/{config_name(run)}.toml",
         "run": run.name,
         "recorded": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ"),
         "buffer_step_settle_ns": round(float(settle), 4),
@@ -749,7 +755,7 @@ def spec_table(rows, pending):
         if row["stretch"] == "1":
             about += " (stretch row, gates nothing)"
         limit = f"{row['limit']} {row['unit']}".strip()
-        where = f"{row['where']}, {row['config']}/spec/{row['run']}" if measured else "-"
+        where = f"{row['where']}, {row['run']}" if measured else "-"
         lines.append(f"| {row['name']}: {table_cell(about)} | {table_cell(limit)} | {table_cell(worst)} | {table_cell(where)} "
                      f"| {row['source'] or '-'} | {status} |")
     return "\n".join(lines)
@@ -967,7 +973,8 @@ def write(name=None, records=RECORDS, out=DATASHEET, runner=MODEL_RUNNER, work=R
     w("\n## Power\n\n")
     figures = {p["figure"]: float(p["value"]) for p in power if p["corner"] == "tt"}
     figures = {k.split(".")[-1]: v for k, v in figures.items()}
-    split = [k for k in POWER_SPLIT if k in figures]
+    shown = ("buffers_mw", "strings_mw", "column_mw", "bank_mw", "logic_mw", "analog_mw", "total_mw")
+    split = [k for k in shown if k in figures]
     if not figures:
         w(f"The power at tt is {NOT_MEASURED}.\n\n")
     else:
@@ -977,6 +984,7 @@ def write(name=None, records=RECORDS, out=DATASHEET, runner=MODEL_RUNNER, work=R
         w("| Part | Power |\n|---|---|\n")
         labels = {"buffers_mw": "both ramp buffers", "strings_mw": "both strings",
                   "column_mw": "one column", "logic_mw": "logic", "analog_mw": "analog part",
+                  "bank_mw": "the bench's bank model (hold cells of the other columns)",
                   "total_mw": "total"}
         for key in split:
             w(f"| {labels[key]} | {figures[key]:.3f} mW |\n")

@@ -356,9 +356,11 @@ def test_record_and_datasheet(tmp_path):
 
 def test_datasheet_with_the_power_split(tmp_path):
     split = "".join(f"{k} = {v}\n" for k, v in zip(datasheet.POWER_SPLIT, (2.5, 0.15, 0.2, 0.4, 2.85, 3.25)))
+    split += "bank_mw = 0.01\nlogic_activity_share = 0.2\n"
     _, text = write_from(tmp_path, split)
     assert "| both ramp buffers | 2.500 mW |" in text
     assert "| total | 3.250 mW |" in text
+    assert "bank model (hold cells of the other columns) | 0.010 mW" in text
     assert "not measured; only the analog part" not in text
 
 
@@ -391,3 +393,9 @@ def test_newest_record_in_either_order(tmp_path):
         assert datasheet.newest_record(records) == second
     with pytest.raises(datasheet.RecordError, match="no record"):
         datasheet.newest_record(tmp_path / "empty")
+
+
+def test_configuration_of_a_run_folder():
+    assert datasheet.config_name("build/signoff/illstair") == "illstair"
+    assert datasheet.config_name("build/signoff/illstair.sim.logic") == "illstair"
+    assert datasheet.config_name("build/signoff/ramp_buf") == "ramp_buf"
