@@ -575,12 +575,22 @@ def record(run, name, records=RECORDS):
         caps += capacitors(netlist, cell)
     write_csv(target / "capacitors.csv", ["cell", "instance", "w_um", "l_um", "mf"], caps)
 
+    model_codes = []
     for folder, corner, _ in run_folders(spec_dir / "model", corners):
         params = folder / "params.txt"
         if not params.is_file():
             raise RecordError(f"{params}: missing")
         (target / "model" / folder.name).mkdir(parents=True, exist_ok=True)
         shutil.copyfile(params, target / "model" / folder.name / "params.txt")
+        figures = read_figures(folder / "command.log")
+        for key, value in sorted(figures.items()):
+            match = re.fullmatch(r"transistor_d_(\d+\.\d+)", key)
+            if match:
+                model_key = f"model_d_{match.group(1)}"
+                if model_key not in figures:
+                    raise RecordError(f"{folder}/command.log: {key} without {model_key}")
+                model_codes.append([folder.name, corner, match.group(1), int(value), int(figures[model_key])])
+    write_csv(target / "model_codes.csv", ["run", "corner", "vin", "transistor_d", "model_d"], model_codes)
 
     step_dir = spec_dir / "buffer" / "tt"
     settle = plot_buffer_step(step_dir / "buffer_fine.txt", target / "buffer_step.png",
@@ -789,6 +799,14 @@ def model_section(name, record_dir, runner, work, plots=PLOTS, meta_run="illstai
              f"kept in doc/records/{name}/model/. Source: model.",
              "", "| Corner | Largest DNL | Largest INL |", "|---|---|---|"]
     lines += [f"| {corner} | {dnl:.3f} LSB | {inl:.3f} LSB |" for corner, (dnl, inl) in worst.items()]
+    codes_path = record_dir / "model_codes.csv"
+    codes = read_csv(codes_path) if codes_path.is_file() else []
+    if codes:
+        lines += ["", "The model bench also converts two inputs either side of the mid-scale boundary "
+                  "on the transistors and in the model, with the model's parameters of the same corner.",
+                  "", "| Run folder | Held input | Transistors | Model |", "|---|---|---|---|"]
+        lines += [f"| {meta_run}/spec/model/{c['run']} | {c['vin']} V | {c['transistor_d']} | {c['model_d']} |"
+                  for c in codes]
     lines += ["", "![Model transfer](plots/model_transfer.png)", "",
               "![Model DNL and INL](plots/model_dnl.png)", ""]
     return "\n".join(lines)

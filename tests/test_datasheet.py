@@ -324,6 +324,9 @@ def make_run(root, power_log):
     model = spec / "model" / "tt"
     model.mkdir(parents=True)
     (model / "params.txt").write_text("# test\ngain 1\n")
+    (model / "command.log").write_text("transistor_d_0.911 = 510\nmodel_d_0.911 = 510\n"
+                                       "transistor_d_0.913 = 512\nmodel_d_0.913 = 513\n"
+                                       "code_difference = 1\ndnl_lsb = 0.4\n# endpoint INL\n")
     return run
 
 
@@ -352,6 +355,7 @@ def test_record_and_datasheet(tmp_path):
     for plot in ("model_transfer.png", "model_dnl.png", "boundary_codes.png"):
         assert (tmp_path / "plots" / plot).is_file()
     assert "| column | 3 | 300 µm² | 0.62 pF |" in text
+    assert "| illstair/spec/model/tt | 0.913 V | 512 | 513 |" in text
 
 
 def test_datasheet_with_the_power_split(tmp_path):
