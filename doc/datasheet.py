@@ -851,7 +851,8 @@ def write(name=None, records=RECORDS, out=DATASHEET, runner=MODEL_RUNNER, work=R
       "decision that comes up to 16 LSB early or late is corrected by the fine range. The input "
       "range is 0.400 to 1.424 V of held VS and 1 LSB is 1.0 mV. The supply is 1.7 to 1.9 V and "
       "the temperature range −20 to 85 C.\n\n")
-    w(f"Every figure below comes from {run_words}. Each names its source: transistors (the "
+    w(f"The pins and the timing are read from netlists/illstair.spice and rtl/illstair_ctrl.sv. "
+      f"Every measured figure comes from {run_words}. Each names its source: transistors (the "
       "schematics with junction areas and estimated wire loads, and the drawn ramp buffer as its "
       "capacitance-only extraction where the bench uses it), or the model. Offsets are stated "
       "after auto-zero and the fine span after trim. A row whose bench did not run in that run "

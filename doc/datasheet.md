@@ -4,7 +4,7 @@
 
 Illstair is one column of a 10-bit two-step single-slope ADC for a CMOS image sensor, on SKY130 at 1.8 V. A clamp sampler holds the pixel's correlated double sample on VS. A 5-bit coarse ramp finds the coarse interval, the coarse-hold capacitor CJ keeps that ramp level on VR, and a 6-bit fine ramp, driven onto the bottom plate of CJ, resolves the remainder over two coarse steps. The output code is D = 32·Dc + Df − 16, clamped to 0..1023, so a coarse decision that comes up to 16 LSB early or late is corrected by the fine range. The input range is 0.400 to 1.424 V of held VS and 1 LSB is 1.0 mV. The supply is 1.7 to 1.9 V and the temperature range −20 to 85 C.
 
-Every figure below comes from the record ci-04f7e37, made from the sign-off run folder build/signoff/illstair (signoff/illstair.toml) at commit 04f7e37. Each names its source: transistors (the schematics with junction areas and estimated wire loads, and the drawn ramp buffer as its capacitance-only extraction where the bench uses it), or the model. Offsets are stated after auto-zero and the fine span after trim. A row whose bench did not run in that run reads "not measured in this run".
+The pins and the timing are read from netlists/illstair.spice and rtl/illstair_ctrl.sv. Every measured figure comes from the record ci-04f7e37, made from the sign-off run folder build/signoff/illstair (signoff/illstair.toml) at commit 04f7e37. Each names its source: transistors (the schematics with junction areas and estimated wire loads, and the drawn ramp buffer as its capacitance-only extraction where the bench uses it), or the model. Offsets are stated after auto-zero and the fine span after trim. A row whose bench did not run in that run reads "not measured in this run".
 
 ## Pins
 
