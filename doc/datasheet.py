@@ -804,7 +804,7 @@ def model_section(name, record_dir, runner, work, plots=PLOTS, meta_run="illstai
     if codes:
         lines += ["", "The model bench also converts two inputs either side of the mid-scale boundary "
                   "on the transistors and in the model, with the model's parameters of the same corner.",
-                  "", "| Run folder | Held input | Transistors | Model |", "|---|---|---|---|"]
+                  "", "| Run folder | Asked vin | Transistors | Model |", "|---|---|---|---|"]
         lines += [f"| {meta_run}/spec/model/{c['run']} | {c['vin']} V | {c['transistor_d']} | {c['model_d']} |"
                   for c in codes]
     lines += ["", "![Model transfer](plots/model_transfer.png)", "",
