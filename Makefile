@@ -9,7 +9,7 @@ PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/ramp_buf.mag
 
-.PHONY: all rtl sim convert trim trim-codes model boundary layout extract layout-png logic flow test pytest signoff check-corner clean
+.PHONY: all rtl sim convert trim trim-codes model boundary layout extract layout-png logic flow record datasheet test pytest signoff check-corner clean
 
 all: rtl
 
@@ -73,6 +73,16 @@ logic:
 # the stock OpenROAD flow of the logic under build/flow, and the routed design's figures
 flow:
 	$(PYTHON) flow/route.py
+
+# what the datasheet needs from a sign-off run folder, kept in doc/records/NAME, e.g.
+# make record RUN=build/signoff/illstair NAME=ci-04f7e37
+record:
+	@test -n "$(RUN)" -a -n "$(NAME)" || { echo "usage: make record RUN=build/signoff/illstair NAME=ci-<commit>" >&2; exit 2; }
+	$(PYTHON) doc/datasheet.py record $(RUN) $(NAME)
+
+# doc/datasheet.md and doc/plots/ from the newest record, or from NAME=...
+datasheet:
+	$(PYTHON) doc/datasheet.py write $(if $(NAME),--name $(NAME))
 
 pytest:
 	$(PYTHON) -m pytest -q tests
