@@ -476,7 +476,8 @@ def write_boundary_doc(results, corners, misses, folder, limit):
              "boundaries (vin = 0.400 V + (32k ± 1) mV) at each corner, with its parameters from the "
              "block simulations at that corner and no whole-circuit conversion. The code error is "
              f"|D + 0.5 − (vin − VRL)/LSB|, and a conversion misses above {limit:g} LSB. "
-             "These are model figures.", ""]
+             "These are model figures. Run by hand, the block simulations use the cells' schematics, "
+             "the ramp buffer's included; under signoff they use its extraction.", ""]
     lines += ["| Corner | Largest code error, LSB | Misses |", "|---|---|---|"]
     for corner in corners:
         errors = [row[4] for row in results[corner]]
