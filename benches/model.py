@@ -302,6 +302,7 @@ def pixel_levels(params, vs):
 def run_model(params_path, levels, folder, tag, simulator=None):
     """The model's conversions of held levels vs; returns (vs held, dc, df, d) for each."""
     folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     params_path = Path(params_path).resolve()
     params = read_params(Path(params_path).read_text(), str(params_path))
     run = compile_model(folder, simulator or SIMULATOR)

@@ -115,3 +115,12 @@ def test_model_follows_its_parameters(tmp_path):
 def test_an_unknown_parameter_stops_the_model(tmp_path):
     with pytest.raises(model.ModelError, match="unknown parameter"):
         model.run_model(CASES / "model_params_unknown.txt", [0.9], tmp_path, "unknown", "icarus")
+
+
+@needs_icarus
+@pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
+def test_both_simulators_give_the_same_codes(tmp_path):
+    levels = [0.4312, 0.6559, 0.9121, 0.9133, 1.3931]
+    icarus = model.run_model(CASES / "model_params_shifted.txt", levels, tmp_path / "icarus", "both", "icarus")
+    verilator = model.run_model(CASES / "model_params_shifted.txt", levels, tmp_path / "verilator", "both", "verilator")
+    assert icarus == verilator
