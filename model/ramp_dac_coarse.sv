@@ -30,14 +30,25 @@ module ramp_dac_coarse (
   // the break-before-make gap leaves the tap line at its last level, so a select with no
   // bit set keeps it
   function automatic real selected(input logic [31:0] one_hot, input real previous);
-    if (one_hot == '0) return previous;
+    // before the logic's reset the pointer is unknown and no switch is on
+    if ($isunknown(one_hot) || one_hot == '0) return previous;
     if (!$onehot(one_hot)) $fatal(1, "coarse DAC: select %h is not one-hot", one_hot);
     for (int c = 0; c < 32; c++) if (one_hot[c]) return level[c];
     return previous;
   endfunction
 
-  // taps move after the column's hold switch, so the hold keeps the old tap
-  initial tap = 0.0;
-  always @(sel) tap <= #(switch_delay_ns) selected(sel, tap);
+  // Taps move after the column's hold switch, so the hold keeps the old tap. The select is read
+  // once it has settled, a switch delay after it moves: a routed netlist's
+  // reset can pass zero-width glitches through the pointer, which no tap switch follows. The
+  // select that reset gives at time 0 may come before this block waits on it, so the tap is
+  // also set 1 ps in, once the parameter file has been read.
+  initial begin
+    tap = 0.0;
+    #0.001 tap = selected(sel, tap);
+  end
+  always @(sel) begin
+    #(switch_delay_ns);
+    tap = selected(sel, tap);
+  end
 
 endmodule

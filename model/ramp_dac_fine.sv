@@ -28,13 +28,24 @@ module ramp_dac_fine (
   endtask
 
   function automatic real selected(input logic [63:0] one_hot, input real previous);
-    if (one_hot == '0) return previous;
+    // before the logic's reset the pointer is unknown and no switch is on
+    if ($isunknown(one_hot) || one_hot == '0) return previous;
     if (!$onehot(one_hot)) $fatal(1, "fine DAC: select %h is not one-hot", one_hot);
     for (int k = 0; k < 64; k++) if (one_hot[k]) return level[k];
     return previous;
   endfunction
 
-  initial tap = 0.0;
-  always @(sel) tap <= #(switch_delay_ns) selected(sel, tap);
+  // The select is read once it has settled, a switch delay after it moves: a routed netlist's
+  // reset can pass zero-width glitches through the pointer, which no tap switch follows. The
+  // select that reset gives at time 0 may come before this block waits on it, so the tap is
+  // also set 1 ps in, once the parameter file has been read.
+  initial begin
+    tap = 0.0;
+    #0.001 tap = selected(sel, tap);
+  end
+  always @(sel) begin
+    #(switch_delay_ns);
+    tap = selected(sel, tap);
+  end
 
 endmodule
