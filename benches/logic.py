@@ -58,6 +58,19 @@ def run(image, folder, name, plusargs=()):
     return counts(text, name)
 
 
+def named_integers(text, keys, name):
+    """The 'name = integer' lines of a run; each of keys must be among them."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if match:
+            found[match.group(1)] = int(match.group(2))
+    for key in keys:
+        if key not in found:
+            raise LogicError(f"{name}: no '{key} = N' line")
+    return found
+
+
 def counts(text, name="bench"):
     """The 'name = integer' lines of a bench run. A run that stopped early, or whose failure
     lines disagree with its own count, is an error."""
@@ -65,14 +78,7 @@ def counts(text, name="bench"):
         raise LogicError(f"{name}: the simulation reported an error")
     if "$finish called" not in text:
         raise LogicError(f"{name}: the simulation did not finish")
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            found[match.group(1)] = int(match.group(2))
-    for key in ("checks", "failures"):
-        if key not in found:
-            raise LogicError(f"{name}: no '{key} = N' line")
+    found = named_integers(text, ("checks", "failures"), name)
     listed = len(re.findall(r"^FAIL", text, re.MULTILINE))
     if listed != found["failures"]:
         raise LogicError(f"{name}: {listed} FAIL lines against failures = {found['failures']}")
@@ -85,14 +91,7 @@ def reset_counts(text, name="reset"):
     """The reset test's unknown outputs and its reset-state checks."""
     if "$finish called" not in text:
         raise LogicError(f"{name}: the simulation did not finish")
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            found[match.group(1)] = int(match.group(2))
-    for key in ("unknown_outputs", "reset_checks", "reset_failures"):
-        if key not in found:
-            raise LogicError(f"{name}: no '{key} = N' line")
+    found = named_integers(text, ("unknown_outputs", "reset_checks", "reset_failures"), name)
     if found["reset_checks"] <= 0:
         raise LogicError(f"{name}: no checks made")
     return found

@@ -54,12 +54,14 @@ module illstair_model (
       .vs     (vs)
   );
 
-  ramp_dac_coarse dac_coarse (
+  // both strings are the one ramp_dac block: 32 coarse taps of 32 LSB from VRL, and 64 fine
+  // taps of about 1 LSB / alpha around F(16) (ideal here 0.880 V + 1 mV k, alpha = 1)
+  ramp_dac #(.TAPS(32), .NAME("coarse"), .BOTTOM(0.400), .STEP(0.032)) dac_coarse (
       .sel(sel_c),
       .tap(coarse_tap)
   );
 
-  ramp_dac_fine dac_fine (
+  ramp_dac #(.TAPS(64), .NAME("fine"), .BOTTOM(0.880), .STEP(0.001)) dac_fine (
       .sel(sel_f),
       .tap(fine_tap)
   );

@@ -82,7 +82,9 @@ both processes with the opposite passives) by hand on the schematic of the worki
 ## Use
 
 The tools the project needs are ngspice 45 with XSPICE and Icarus Verilog's ngspice bridge,
-Icarus Verilog, Magic 8.3, Netgen 1.5 and KLayout 0.30 (for the drawn buffer), GNU make, Python 3.11 with the packages in requirements.txt, the SKY130 kit under
+Icarus Verilog, Verilator (the model's fast sweeps; Icarus runs the same model), Yosys with its
+built-in slang reader, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (the logic's flow and
+its power), Magic 8.3, Netgen 1.5 and KLayout 0.30 (for the drawn buffer and the flow's DRC), GNU make, Python 3.11 with the packages in requirements.txt, the SKY130 kit under
 `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line
 is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in
 signoff/pending.
@@ -106,6 +108,12 @@ Other targets:
 | `make layout` | draws the fine-ramp buffer into build/layout/ from layout/ramp_buf.tcl (Magic, the kit's device generators) |
 | `make extract` | runs `signoff extract signoff/ramp_buf.toml`, the capacitance-only extraction of the drawn buffer |
 | `make layout-png` | writes doc/ramp_buf_layout.png from the built layout |
+| `make model CORNER=ss_85` | runs the model bench at one corner: block parameters from simulations at that corner, two whole conversions 1 LSB either side of the mid-scale boundary against the model's codes, and the model's DNL and INL over all 1024 codes (run folder build/runs/model_CORNER) |
+| `make boundary` | runs the model, with its parameters from block simulations at each corner, 1 LSB either side of each of the 31 coarse boundaries at every corner, prints each code and every miss, and writes doc/boundary.md |
+| `make logic` | the logic's self-checking bench around the model and its reset test, in Icarus |
+| `make flow` | the stock OpenROAD flow of rtl/illstair_ctrl.sv under build/flow, and the routed design's violations and slacks |
+| `make record RUN=build/signoff/illstair NAME=ci-<commit>` | keeps in doc/records/NAME what the datasheet needs from a sign-off run |
+| `make datasheet` | writes doc/datasheet.md and its plots from the newest record in doc/records/ (or NAME=...), running the model from the recorded parameters |
 
 CORNER is one of tt, ss_m20, ss_85 and ff_85 (signoff/illstair.limits.toml).
 
@@ -116,8 +124,10 @@ CORNER is one of tt, ss_m20, ss_85 and ff_85 (signoff/illstair.limits.toml).
 | cells/ | the six leaf blocks, one SPICE subcircuit a file |
 | netlists/ | column.spice and illstair.spice, the levels above |
 | rtl/ | the control and correction logic |
+| model/ | the real-number SystemVerilog model, one module a block, around the same logic |
+| flow/ | the script, configuration and SDC that run the stock OpenROAD flow on the logic |
 | benches/ | ngspice decks, the pixel and bank bench models, and the Python benches and measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the Magic script that draws the fine-ramp buffer, and the script that plots it |
 | tests/ | pytest tests of the measurements, their cases and the planted faults |
-| doc/ | design review, design notes |
+| doc/ | the datasheet and its generator, recorded runs, the model's boundary codes, design review, design notes |

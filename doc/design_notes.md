@@ -1011,3 +1011,51 @@ the next thing to correct.
 A Dc = 0 conversion at tt (`python3 benches/conversion.py --corner tt --vin 0.41`, same circuit)
 held VS at 0.4100 V and converted to 10 (Dc = 0, Df = 26), a code error of 0.49 LSB: with Dc = 0
 the hold opens on the edge where both ramps would jump, and the held level was kept.
+
+## Real-number model
+
+The model (model/, one module a block) runs rtl/illstair_ctrl.sv unchanged and takes its
+parameters from block simulations at the corner (benches/model.py): both strings through every tap
+switch, the buffer's offset against level, α and the span at the committed trim code, the hold
+pedestal at T(2), T(16) and T(30), and the comparator's offset, resolution, strobe and delay.
+The sampler's gain and pedestal and the comparator's noise keep their ideal values (params.txt
+says so): the model is compared with the transistors at the held levels the transistor runs read
+back, so the sampler does not enter that comparison.
+
+- A DC operating point for each tap with the buffers on the tap lines needed dynamic gmin stepping
+  at every point, 128 to 182 s of one core in all: the class-AB buffer's operating point jumps with
+  the tap line. The strings alone now take one DC sweep (5.5 s) and the buffer's offset its own
+  continuous DC sweep (6 s).
+- Verilator's `$sscanf` returns −1 once it reaches the end of a line, even after reading every
+  field, so every parameter line was skipped without a word. The reader appends an end mark to
+  each line and fails on any line that is not `name value`. Icarus rejects `case` on strings, so
+  the parameter names are matched with if-chains.
+- An echoed ngspice figure keeps six digits, 10 µV at 1.4 V: levels are echoed as whole mV plus µV.
+- The DAC models took a select when it moved. A select set by the reset at time 0 could come before
+  the block waited on it, so the first conversion of a bench that reset at time 0 held VR at 0 V;
+  and the one-hot check stopped on the zero-width glitches that a routed netlist's asynchronous
+  reset passes through the pointer. The models now set the tap 1 ps in, once the parameters are
+  read, and read a select once it has settled, a switch delay after it moved; an unknown select
+  (before reset) keeps the tap line, as no switch is on.
+- model_match compares codes at 0.911 and 0.913 V, which lie on the code edges 511 and 513, so a
+  few µV decide each code and the figure moves between 0 and 1 LSB from run to run; it cannot
+  exceed 1 LSB from that alone.
+
+## Logic bench and flow
+
+- A comparator output that lands on the decision edge is read one edge late in the logic bench's
+  marginal mode (strobe plus delay of 20 ns). Hold and Dc then agree in every case (the held VR is
+  T(Dc), D = 32·Dc + Df − 16), but the overlap corrects a late coarse read only where VS is less
+  than 15 LSB above the tap that should have tripped: higher in the step, VS lies above the fine
+  ramp's top T(Dc) + 47 LSB and, with every decision late, VS = T(2) + 0.5 LSB read 47 against 64.
+  In the circuit a comparator only decides late with a small overdrive, that is with VS just above
+  a tap, so the marginal mode plants its edges there and accepts the exact code or one below.
+- The first routing left 9 met3 spacing violations between neighbouring pins that detailed routing
+  never cleared; pins at least 4 tracks apart (PLACE_PINS_ARGS) removed them.
+- A hold-type data check between hold and a select is timed against the next clock edge, which
+  bounds nothing here; the setup-type check from each select to hold is timed on one edge and
+  bounds hold to at most 0.25 ns after the earliest select.
+- On the synthesised netlist, valid and D update in different zero-delay steps, so the bench that
+  read D the instant valid rose got the old code; it reads 1 ns after valid.
+- A relative work path once put the flow's output into the flow scripts' own folder; the script
+  now makes the work path absolute and writes under build/flow only.
