@@ -400,7 +400,8 @@ def code_error(code, vs):
 # whole conversions
 
 def whole_conversions(setup, trim_code):
-    """The two mid-scale conversions, side by side, each in its own folder."""
+    """The two mid-scale conversions, one after the other (signoff gives a bench one core), each
+    in its own folder."""
     cosim = ROOT / "build" / "rtl" / "illstair_cosim.vvp"
     if not cosim.is_file():
         raise ModelError(f"{cosim} is missing; run make rtl")
@@ -412,8 +413,7 @@ def whole_conversions(setup, trim_code):
         progress(f"whole conversion at vin = {vin:.3f} V")
         return conversion.convert(own, vin, trim_code, cosim)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        return list(pool.map(one, MIDSCALE_VINS))
+    return [one(vin) for vin in MIDSCALE_VINS]
 
 
 def bench(setup, whole):
