@@ -20,15 +20,18 @@ output, 1 LSB = 1.0 mV.
 
 ## Results
 
-The figures below are from the CI run of commit 17909f8 on a clean clone (`bash .ci/run`, which
-runs `signoff run` on signoff/illstair.toml and signoff/ramp_buf.toml, 1691 s on 8 cores, exit 0);
-the CI run of commit 04f7e37 gave every figure equal, in 1592 s.
-signoff/illstair.toml ended SIGNOFF OPEN (every failing row is in signoff/pending, and the planted
-hold fault was caught by held_level_low) and signoff/ramp_buf.toml SIGNOFF PASS. The fine-ramp
-buffer is drawn (layout/ramp_buf.tcl), and every figure of a bench that uses either ramp buffer,
-both being this one cell, comes from its capacitance-only extraction; the other blocks are
-schematics with junction areas and estimated wire loads. No figure comes from the model, which is
-not built yet. Rows in signoff/pending are marked open.
+The figures below are from the CI run of commit f2234b8 on a clean clone (`bash .ci/run`, which
+runs `signoff run` on signoff/illstair.toml and signoff/ramp_buf.toml, 2485 s on 8 cores, exit 0);
+the CI run of commit b4314a7, whose model differs only in how its two DAC modules were written
+and whose model bench ran its two conversions side by side, gave every figure equal, in 2441 s.
+signoff/illstair.toml ended SIGNOFF OPEN (every failing row is in signoff/pending, and the three
+planted faults were caught) and signoff/ramp_buf.toml SIGNOFF PASS. The fine-ramp buffer is drawn
+(layout/ramp_buf.tcl), and every figure of a bench that uses either ramp buffer, both being this
+one cell, comes from its capacitance-only extraction; the other blocks are schematics with
+junction areas and estimated wire loads. The model's figures come from the real-number model
+(model/) with its parameters from block simulations at the same corner. Rows in signoff/pending
+are marked open. The datasheet (doc/datasheet.md, `make datasheet`) gives the same rows from the
+recorded run with plots of the main curves.
 
 Every whole-circuit conversion (boundary, midscale, dark and power) opens the bank's nine hold
 cells, which have a line of their own, on the column's own step, as when the whole bank trips
@@ -46,8 +49,15 @@ cells.
 | comparator_noise, .noise estimate | ≤ 350 µV | 287 µV | ss_85, 0.45 V | schematic | met |
 | column_offset, sigma of 20 mismatch samples at tt | ≤ 1 mV | 0.76 mV (three levels 0.69 to 0.76) | tt, 0.45 V | schematic | met |
 | fine_span after trim, worst of Dc = 0, 16, 31 | 63.25 to 64.75 LSB | 63.28 LSB (63.28 to 64.32) | ff_85 | extracted buffer, schematic rest | met |
-| power, whole conversion | ≤ 4 mW | analog part 3.33 mW; logic not built | tt | extracted buffer, schematic rest | open |
-| model_match, model_dnl, logic_bench, logic_reset, flow rows |  | not built |  |  | open |
+| power, whole conversion | ≤ 4 mW | 3.963 mW: buffers 3.138, strings 0.069, column 0.126, logic 0.629 | tt | extracted buffer, schematic rest; logic from OpenSTA on the routed netlist with one conversion's activity | met |
+| model_match, model against two transistor conversions at 0.911 and 0.913 V | ≤ 1 LSB | 1 LSB (tt: 511/511 and 512/513 model/transistors; ff_85: 511/510 and 512/512; 0 at ss_m20 and ss_85) | tt, ff_85 | model and extracted buffer, schematic rest | met |
+| model_dnl (stretch), model DNL over 1024 codes | ≤ 0.6 LSB | 0.314 LSB (ss_m20 0.063); endpoint INL 0.697 and 0.343 LSB | ss_85 | model | met |
+| logic_bench, self-checking bench around the model | 0 failures | 0 of 4235 checks | tt (no analog corner) | model with ideal parameters, rtl/illstair_ctrl.sv | met |
+| logic_reset, Icarus reset test | 0 unknown outputs | 0 | tt (no analog corner) | rtl/illstair_ctrl.sv | met |
+| flow_violations, routed logic (DRC, KLayout DRC, antenna, unrouted) | 0 | 0 | slow and fast Liberty | stock OpenROAD flow, sky130_fd_sc_hd | met |
+| flow_setup_slack, 50 MHz, 5 % derate | ≥ 0 ns | 0.209 ns (the SDC's check that a select leaves at most 0.25 ns before hold; routed lead 0.041 ns) | slow | routed netlist | met |
+| flow_hold_slack, 5 % derate | ≥ 0 ns | 0.267 ns | fast | routed netlist | met |
+| model_dnl_typical (project), model DNL on block parameters alone | ≤ 0.5 LSB | 0.251 LSB (INL 0.281) | tt | model | met |
 | dark_code (project), dark pixel conversion | 968 to 1016 | 980 (tt 992, ss_m20 992, ss_85 991) | ff_85 | extracted buffer, schematic rest | met |
 | fine_resolution (project), least overdrive decided at the strobe on the real fine chain, T(16) | ±0.1 LSB | +0.281 LSB (tt +0.075, ss_85 +0.187, ff_85 +0.028) | ss_m20 | extracted buffer, schematic rest | missed, open |
 | fine_kick (project), fine-phase replay, 31, 16 and 1 mV above T(16) | ±0.25 LSB | −0.191 LSB (ff_85 +0.106) | ss_m20, 31 mV | extracted buffer, schematic rest | met |
@@ -67,13 +77,19 @@ cells.
 | ramp_buf.toml: DRC, LVS, extraction, fine_step_settling | 0 errors, match, ≤ 16 ns | 0 and 0 errors, match, 1.0 pF wiring; settling in signoff/ramp_buf.toml | every corner | extracted | met (SIGNOFF PASS) |
 
 The planted fault pair_finger_swapped (one input-pair finger of the drawn buffer on the wrong
-net) is caught by the buffer's LVS in that run, and hold_dummy_full_size (a coarse-hold NMOS dummy
-drawn the size of its switch) by held_level_low, whose eight runs it reruns (65 s of wall time):
-with it the held level reads +7.47 to +14.61 LSB at T(1) and T(7). The trim codes, chosen at
+net) is caught by the buffer's LVS in that run; hold_dummy_full_size (a coarse-hold NMOS dummy
+drawn the size of its switch) by held_level_low, whose eight runs it reruns: with it the held
+level reads +7.47 to +14.61 LSB at T(1) and T(7); coarse_segment_long (the coarse-string segment
+between T(15) and T(16) drawn 10 % long) by model_dnl_typical, 1.001 LSB against 0.251 without
+it; and logic_dc_late_step (Dc taken from the coarse step after the trip, a patch to rtl/) by
+logic_bench, 1387 failed checks. The model's codes at every coarse boundary, 1 LSB either side
+at every corner (`make boundary`), are in doc/boundary.md: no miss in 248 conversions. The trim codes, chosen at
 27 C by the trim bench's search at every corner and read by every whole conversion from
 benches/trim_codes.toml, are 10 (tt), 9 (ss) and 11 (ff). A whole-conversion bench (its placement
-runs on one column and the conversion) took 256 to 341 s of one core with all cores loaded, and
-the rows and faults of both configurations 12705 s (doc/design_notes.md, CPU time by bench).
+runs on one column and the conversion) took 303 to 407 s of one core with all cores loaded, and
+the rows and faults of both configurations 17269 s (doc/design_notes.md, CPU time by bench); CI
+needs 21 whole conversions (boundary 4, midscale 4, the model's 8, power 1, dark 4), and its wall
+time is above the 30-minute aim.
 
 Not run yet: the crossings of the specification's ranges outside the four corners for the whole
 circuit. dac_timing was run at four crossings (fast and hot at 1.7 V, slow and cold at 1.9 V, and

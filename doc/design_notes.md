@@ -991,6 +991,41 @@ benches. The held-level bench went the other way (1269 s to 1585 s, its deck unc
 model's comparison with the transistors, two whole conversions a corner, will add about 2400 s of
 one core at these times.
 
+**CPU time by bench with the model, the logic and the flow.** The clean-clone CI run of commit
+f2234b8 was green in 2485 s on 8 cores: 2180 s for the specification rows, 214 s for the three
+faults and about 40 s for signoff/ramp_buf.toml, against the aim of 30 minutes. Counted as above:
+
+| Bench | Runs | CPU time | Longest run | Rows |
+|---|---|---|---|---|
+| model | 5 | 3777 s | 972 s | model_match, model_dnl, model_dnl_typical (tt_whole_0, 193 s) |
+| conversion | 8 | 2752 s | 407 s | boundary, midscale |
+| held_level | 40 | 1597 s | 52 s | held_level_low, held_level, hold_pedestal |
+| buffer | 28 | 1420 s | 93 s | fine_settling, both phase margins, coarse_settling, buffer_margin_joined |
+| fine_staircase | 4 | 1397 s | 364 s | fine_resolution |
+| dark | 4 | 1239 s | 346 s | dark_code, az_residual |
+| column_offset | 60 | 760 s | 15 s | column_offset |
+| fine_phase | 4 | 563 s | 153 s | fine_kick |
+| comparator | 12 | 537 s | 49 s | comparator_resolution |
+| column | 14 | 535 s | 65 s | comparator_kick, hold_on_resistance, hold_droop |
+| trim | 4 | 409 s | 113 s | fine_span |
+| power | 1 | 343 s | 343 s | power |
+| dac_timing | 4 | 338 s | 88 s | dac_timing |
+| buffer_offset | 24 | 293 s | 78 s | buffer_offset, buffer_handover_drift |
+| flow | 1 | 218 s | 218 s | flow_violations, flow_setup_slack, flow_hold_slack |
+| comparator_noise | 12 | 133 s | 12 s | comparator_noise |
+| logic | 1 | 3 s | 3 s | logic_bench, logic_reset |
+| rows of signoff/illstair.toml | 226 | 16319 s | | |
+| faults: coarse_segment_long, hold_dummy_full_size, logic_dc_late_step | 22 | 830 s | 212 s | |
+| signoff/ramp_buf.toml | 14 | 120 s | | |
+| total | | 17269 s | | |
+
+Each model run at a corner is its block simulations (about 170 s loaded) and two whole conversions
+one after the other; in the CI run of commit b4314a7 the two ran side by side inside the one run
+that signoff counts as a core, so that run (2441 s, every figure equal) loaded the machine beyond
+its cores. CI now needs 21 whole conversions (boundary 4, midscale 4, model 8, power 1, dark 4),
+about 6800 s of one core of the 17269; on a machine half as fast it would take about 80 minutes
+on 8 cores. The next saving lies in the whole-circuit deck, which all of them share.
+
 ## Recorded conversions outside CI
 
 Run by hand on commit f5e1213 (`python3 benches/conversion.py --corner tt --dark` and
