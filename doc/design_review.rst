@@ -43,7 +43,7 @@ row marked pending stands in signoff/pending with its reason.
      - Relative order: tap drivers delayed so that both DACs move at least 0.5 ns after the hold
        switch is off; no ramp moves on the edge that reads the last coarse decision; bridges take
        the corner's clock-to-output delay.
-     - Row dac_timing; the flow's SDC (a select leaves at most 0.25 ns before hold); a Dc = 0 conversion. dac_timing met, 0.78 ns worst (ff_85), CI run of commit 17909f8; routed, a select leads hold by at most 0.041 ns (slow corner), setup slack of that check 0.209 ns, CI run of commit b4314a7; a Dc = 0 conversion at tt read 10 for 0.410 V, code error 0.49 LSB (run by hand on commit 471a6fd, before the sample phase was repaired).
+     - Row dac_timing; the flow's SDC (a select leaves at most 0.25 ns before hold); a Dc = 0 conversion. dac_timing met, 0.78 ns worst (ff_85), CI run of commit 17909f8; routed, a select leads hold by at most 0.041 ns (slow corner), setup slack of that check 0.209 ns, CI run of commit f2234b8; a Dc = 0 conversion at tt read 10 for 0.410 V, code error 0.49 LSB (run by hand on commit 471a6fd, before the sample phase was repaired).
    * - R5
      - The bank's CJ array couples RAMPC and RAMPF, so a grounded 10 pF bench misses about
        0.7 LSB.
@@ -80,7 +80,7 @@ row marked pending stands in signoff/pending with its reason.
      - Medium
      - One conversion's CPU time measured and CI sized from it; circuit faults aimed at block
        benches.
-     - CI's printed wall time; doc/design_notes.md (CPU time by bench). A whole-conversion bench took 256 to 341 s of one core with all eight cores loaded; CI took 1691 s on 8 cores, its rows and faults 12705 s of one core, CI run of commit 17909f8. With the model's eight conversions, the power bench's and the flow, CI took 2441 s on 8 cores, over the 30-minute aim, its rows and faults about 16800 s of one core, CI run of commit b4314a7 (design notes, CPU time by bench).
+     - CI's printed wall time; doc/design_notes.md (CPU time by bench). A whole-conversion bench took 256 to 341 s of one core with all eight cores loaded; CI took 1691 s on 8 cores, its rows and faults 12705 s of one core, CI run of commit 17909f8. With the model's eight conversions, the power bench's and the flow, CI took 2485 s on 8 cores, over the 30-minute aim, its rows and faults 17269 s of one core, CI run of commit f2234b8 (design notes, CPU time by bench).
    * - S1
      - The two ramp buffers load each other through the CJ array, so each sees 19 pF for
        RAMPC − RAMPF.
@@ -95,7 +95,7 @@ row marked pending stands in signoff/pending with its reason.
        flags follow one cycle later from the delayed step index.
      - rtl/illstair_ctrl.sv; row logic_bench, whose marginal mode lands every comparator edge on
        the decision edge (strobe plus delay of 20 ns) and checks that the held VR is T(Dc) and
-       D = 32·Dc + Df − 16. Met: 0 failures in 4235 checks, CI run of commit b4314a7. A late coarse
+       D = 32·Dc + Df − 16. Met: 0 failures in 4235 checks, CI run of commit f2234b8. A late coarse
        read is corrected only with VS less than 15 LSB above the tap that should have tripped,
        where a comparator decides late (design notes, Logic bench and flow).
    * - S3

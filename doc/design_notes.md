@@ -1014,7 +1014,7 @@ faults and about 40 s for signoff/ramp_buf.toml, against the aim of 30 minutes. 
 | flow | 1 | 218 s | 218 s | flow_violations, flow_setup_slack, flow_hold_slack |
 | comparator_noise | 12 | 133 s | 12 s | comparator_noise |
 | logic | 1 | 3 s | 3 s | logic_bench, logic_reset |
-| rows of signoff/illstair.toml | 226 | 16319 s | | |
+| rows of signoff/illstair.toml, with the buffer's extraction (3 runs) | 226 | 16319 s | | |
 | faults: coarse_segment_long, hold_dummy_full_size, logic_dc_late_step | 22 | 830 s | 212 s | |
 | signoff/ramp_buf.toml | 14 | 120 s | | |
 | total | | 17269 s | | |
@@ -1023,8 +1023,8 @@ Each model run at a corner is its block simulations (about 170 s loaded) and two
 one after the other; in the CI run of commit b4314a7 the two ran side by side inside the one run
 that signoff counts as a core, so that run (2441 s, every figure equal) loaded the machine beyond
 its cores. CI now needs 21 whole conversions (boundary 4, midscale 4, model 8, power 1, dark 4),
-about 6800 s of one core of the 17269; on a machine half as fast it would take about 80 minutes
-on 8 cores. The next saving lies in the whole-circuit deck, which all of them share.
+about 7200 s of one core of the 17269 (the model's runs less about 170 s of block simulations
+each); on a machine half as fast CI would take about 83 minutes on 8 cores. The next saving lies in the whole-circuit deck, which all of them share.
 
 ## Recorded conversions outside CI
 
