@@ -691,7 +691,8 @@ ANALOG_PINS = {
     "AZ1": ("in", "comparator first-stage auto-zero"),
     "AZ2": ("in", "comparator second-stage auto-zero"),
     "HOLD": ("in", "coarse-hold switch off, VR held, while high"),
-    "CLK": ("in", "50 MHz clock, strobes the comparator's latch"),
+    "CLK": ("in", "50 MHz clock with a 50 % duty cycle; the comparator's latch strobes a fixed "
+                  "delay after its falling edge"),
     "IBIAS_C": ("in", "coarse buffer bias, 10 uA"),
     "IBIAS_F": ("in", "fine buffer bias, 10 uA"),
     "IBIAS_CMP": ("in", "comparator bias, 10 uA"),
@@ -887,7 +888,10 @@ def write(name=None, records=RECORDS, out=DATASHEET, runner=MODEL_RUNNER, work=R
     w(f"The clock is 50 MHz ({CLOCK_NS:.0f} ns a cycle). A conversion takes {conversion_cycles} "
       f"cycles ({conversion_cycles * CLOCK_NS / 1000:.2f} µs) after a {timing['SampleCycles']}-cycle "
       f"sample phase, {(conversion_cycles + timing['SampleCycles']) * CLOCK_NS / 1000:.2f} µs a row. "
-      "Taps change and decisions are read on the rising edge. Both DACs' tap switches move at least "
+      "Taps change and decisions are read on the rising edge. The figures hold for a 50 % duty "
+      "cycle. At ss_m20 a clock whose high phase is slightly shorter than half the cycle fails: the "
+      "strobe stays asserted after its first decision and the column stops converting. "
+      "Both DACs' tap switches move at least "
       "0.5 ns after the column's hold switch is off, and no ramp moves on the edge that reads the "
       "last coarse decision.\n\n")
     w("| Phase | Cycles | Time | Action |\n|---|---|---|---|\n")

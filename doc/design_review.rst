@@ -4,10 +4,11 @@ Design review
 The plan was reviewed twice before and while the circuits were designed. The first review
 (R1 to R10) worked concrete cases through the plan at its worst corners; the second (S1 to S4)
 read the plan and the specification again. A third (L1 to L10) read the first whole-circuit
-landing and the waveforms of its conversions, and its second reading (L11 to L13) the benches
-that read kinder than the circuit. Each row gives the failing case, its severity, the fix,
-and the test or run that covers it with its result now. Results name the run that made them; a
-row marked pending stands in signoff/pending with its reason.
+landing and the waveforms of its conversions, its second reading (L11 to L13) the benches
+that read kinder than the circuit, and L14 the clock the benches drive. Each row gives the
+failing case, its severity, the fix, and the test or run that covers it with its result now.
+Results name the run that made them; a row marked pending stands in signoff/pending with its
+reason.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +227,9 @@ row marked pending stands in signoff/pending with its reason.
        ss_85 and T(16)) and hold_pedestal (open: +1.16 LSB at ff_85 and T(1), +0.62 at tt,
        −0.89 at ss_85 and T(16)); hold_dummy_full_size caught by held_level_low (+7.47 to
        +14.61 LSB). Pending as in L2. (CI run of commit 17909f8)
+   * - L14
+     - Strobe trails CLK's falling edge by an RC delay unsettled in half a cycle; at ss_m20 a
+       high phase below half stops the column.
+     - Medium
+     - Datasheet, README: 50 % duty cycle required.
+     - Documents only; no bench runs another duty cycle.

@@ -6,8 +6,8 @@ a 5-bit coarse ramp finds the coarse interval, a coarse-hold capacitor keeps tha
 a 6-bit fine ramp driven onto the capacitor's bottom plate resolves the remainder over two coarse
 steps. The code is D = 32·Dc + Df − 16, clamped to 0..1023, so a coarse decision that lands up to
 16 LSB early or late is corrected by the fine range. One conversion takes 112 cycles of a 50 MHz
-clock (2.24 µs) after a 40-cycle sample phase. The input range is 0.400 to 1.424 V at the sampler
-output, 1 LSB = 1.0 mV.
+clock with a 50 % duty cycle (2.24 µs) after a 40-cycle sample phase. The input range is 0.400 to
+1.424 V at the sampler output, 1 LSB = 1.0 mV.
 
 ```
  pixel model ──PIX──► sampler ──VS──────────────────────────► comparator INP

@@ -31,7 +31,7 @@ The analog macro (netlists/illstair.spice) holds both ramp DACs and buffers and 
 | AZ1 | in | comparator first-stage auto-zero |
 | AZ2 | in | comparator second-stage auto-zero |
 | HOLD | in | coarse-hold switch off, VR held, while high |
-| CLK | in | 50 MHz clock, strobes the comparator's latch |
+| CLK | in | 50 MHz clock with a 50 % duty cycle; the comparator's latch strobes a fixed delay after its falling edge |
 | IBIAS_C | in | coarse buffer bias, 10 uA |
 | IBIAS_F | in | fine buffer bias, 10 uA |
 | IBIAS_CMP | in | comparator bias, 10 uA |
@@ -62,7 +62,7 @@ The control and correction logic (rtl/illstair_ctrl.sv) drives the switch and se
 
 ## Timing of one conversion
 
-The clock is 50 MHz (20 ns a cycle). A conversion takes 112 cycles (2.24 µs) after a 40-cycle sample phase, 3.04 µs a row. Taps change and decisions are read on the rising edge. Both DACs' tap switches move at least 0.5 ns after the column's hold switch is off, and no ramp moves on the edge that reads the last coarse decision.
+The clock is 50 MHz (20 ns a cycle). A conversion takes 112 cycles (2.24 µs) after a 40-cycle sample phase, 3.04 µs a row. Taps change and decisions are read on the rising edge. The figures hold for a 50 % duty cycle. At ss_m20 a clock whose high phase is slightly shorter than half the cycle fails: the strobe stays asserted after its first decision and the column stops converting. Both DACs' tap switches move at least 0.5 ns after the column's hold switch is off, and no ramp moves on the edge that reads the last coarse decision.
 
 | Phase | Cycles | Time | Action |
 |---|---|---|---|
