@@ -24,6 +24,7 @@ The figures below are from the CI run of commit f2234b8 on a clean clone (`bash 
 runs `signoff run` on signoff/illstair.toml and signoff/ramp_buf.toml, 2485 s on 8 cores, exit 0);
 the CI run of commit b4314a7, which differs only in how the model's two DAC modules and the logic
 bench's line readers were written and in that its model bench ran its two conversions side by side, gave every figure equal, in 2441 s.
+The CI run of commit e8734bc, which changed documents only, also gave every figure equal, in 2125 s.
 signoff/illstair.toml ended SIGNOFF OPEN (every failing row is in signoff/pending, and the three
 planted faults were caught) and signoff/ramp_buf.toml SIGNOFF PASS. The fine-ramp buffer is drawn
 (layout/ramp_buf.tcl), and every figure of a bench that uses either ramp buffer, both being this

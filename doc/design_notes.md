@@ -1026,6 +1026,42 @@ its cores. CI now needs 21 whole conversions (boundary 4, midscale 4, model 8, p
 about 7200 s of one core of the 17269 (the model's runs less about 170 s of block simulations
 each); on a machine half as fast CI would take about 83 minutes on 8 cores. The next saving lies in the whole-circuit deck, which all of them share.
 
+**CPU time by bench, CI run of commit e8734bc.** That commit changed documents only against
+f2234b8. Its clean-clone CI run (beside the shared folder, an empty HOME, `bash .ci/run`) was
+green in 2125 s on 8 cores: 1842 s for the specification rows, 194 s for the three faults and
+about 50 s for signoff/ramp_buf.toml. Both values.csv files were the same, line for line, as
+those of f2234b8. Counted as above (a run folder a row run, each fault's and the ramp buffer's
+commands one by one):
+
+| Bench | Runs | CPU time | Longest run | Rows |
+|---|---|---|---|---|
+| model | 5 | 3097 s | 774 s | model_match, model_dnl, model_dnl_typical (tt_whole_0, 196 s) |
+| conversion | 8 | 2132 s | 300 s | boundary, midscale |
+| held_level | 40 | 1191 s | 37 s | held_level_low, held_level, hold_pedestal |
+| buffer | 28 | 1171 s | 79 s | fine_settling, both phase margins, coarse_settling, buffer_margin_joined |
+| fine_staircase | 4 | 1123 s | 293 s | fine_resolution |
+| dark | 4 | 1006 s | 281 s | dark_code, az_residual |
+| column_offset | 60 | 683 s | 15 s | column_offset |
+| comparator | 12 | 575 s | 52 s | comparator_resolution |
+| column | 14 | 565 s | 65 s | comparator_kick, hold_on_resistance, hold_droop |
+| fine_phase | 4 | 455 s | 124 s | fine_kick |
+| trim | 4 | 394 s | 105 s | fine_span |
+| power | 1 | 295 s | 295 s | power |
+| buffer_offset | 24 | 295 s | 71 s | buffer_offset, buffer_handover_drift |
+| dac_timing | 4 | 252 s | 74 s | dac_timing |
+| flow | 1 | 199 s | 199 s | flow_violations, flow_setup_slack, flow_hold_slack |
+| comparator_noise | 12 | 143 s | 15 s | comparator_noise |
+| logic | 1 | 4 s | 4 s | logic_bench, logic_reset |
+| rows of signoff/illstair.toml, with the buffer's extraction (3 runs) | 226 | 13581 s | | |
+| faults: coarse_segment_long, hold_dummy_full_size, logic_dc_late_step | 22 | 725 s | 192 s | |
+| signoff/ramp_buf.toml | 18 | 127 s | | |
+| total | | 14433 s | | |
+
+The decks are those of f2234b8 (17269 s in all), so the times differ with the machine's speed and
+load alone: the whole-circuit benches (model, conversion, dark, power) took 14 to 23 % less, and
+comparator, column and comparator_noise 5 to 8 % more. The wall time is still above the 30-minute
+aim.
+
 ## Recorded conversions outside CI
 
 Run by hand on commit f5e1213 (`python3 benches/conversion.py --corner tt --dark` and
